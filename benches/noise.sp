@@ -1,0 +1,57 @@
+linsd input-referred noise, loop held in one DAC state
+.include ../spice/linsd_bias.spice
+.include ../spice/linsd_integ1.spice
+.include ../spice/linsd_integ2.spice
+.include ../spice/linsd_sum.spice
+.include ../spice/linsd_quant.spice
+.include ../spice/linsd_dac.spice
+.include include/supplies.sp
+
+.param vdd=1.2 vcm=0.6 vrefp=1.0 vrefn=0.2
+
+* INPUT
+* 1 kOhm a side from the bench completes the 20 kOhm input resistor.
+rinp vinp_src vinp 1k
+rinn vinn_src vinn 1k
+* +0.4 V differential (full scale) balances the DAC held high, so the first integrator idles near VCM.
+vdiff vdiff 0 dc 0.4 ac 1
+einp vinp_src vcm vdiff 0 0.5
+einn vinn_src vcm vdiff 0 -0.5
+
+* CONTROLS
+* The second integrator is held in reset: it then loads the first with its input resistor into a virtual ground.
+ven en 0 {vdd}
+vrst1 rst1 0 0
+vrst2 rst2 0 {vdd}
+vq q 0 {vdd}
+vqb qb 0 0
+vclk clk 0 0
+
+xbias ibias en ib1 ib2 ibq vdd 0 linsd_bias
+xint1 vinp vinn vgp vgn x1p x1n x1p x1n vcm rst1 en ib1 vdd 0 linsd_integ1
+xint2 x1p x1n x2p x2n x2p x2n vcm rst2 en ib2 vdd 0 linsd_integ2
+xsum x1p x1n x2p x2n tapp tapn sp sn 0 linsd_sum
+xquant sp sn clk en ibq qo qbo vdd 0 linsd_quant
+xdac q qb en vrefp vrefn vgp vgn tapp tapn vdd 0 linsd_dac
+cqo qo 0 25f
+cqbo qbo 0 25f
+
+* DC PATH
+* A noiseless 1 MOhm across each integration capacitor holds the operating point. Its corner near
+* 100 kHz shapes signal and noise alike, so the input-referred density is unchanged.
+rdcp x1n vgp 1meg noisy=0
+rdcn x1p vgn 1meg noisy=0
+
+.noise v(x1p,x1n) vdiff dec 20 1k 500k
+
+.control
+run
+setplot noise2
+let in_uvrms = inoise_total*1e6
+print in_uvrms
+setplot noise1
+meas noise density_100k find inoise_spectrum at=100k
+let density_100k_nv = density_100k*1e9
+print density_100k_nv
+.endc
+.end

@@ -1,0 +1,84 @@
+linsd power-down current after a conversion, sequencer as kit cells
+.include ../spice/linsd_top.spice
+.include ../build/seq/linsd_seq_cells.spice
+.include include/supplies.sp
+
+.param vdd=1.32 vcm=0.6 vrefp=1.0 vrefn=0.2
+.param period=15.625n ten=50n tsleep=1.205u tstop_clk={78.1*period}
+.param tearly={tsleep+200n} tstatic=10m
+
+* INPUTS AT VCM
+* 1 kOhm a side from the bench completes the 20 kOhm input resistor.
+rinp vinp_src vinp 1k
+rinn vinn_src vinn 1k
+vinp0 vinp_src vcm 0
+vinn0 vinn_src vcm 0
+
+* CLOCK
+* Stopped after one rising edge in sleep, while low.
+vclkrun clk_run 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+vclkgate clk_gate 0 pwl(0 1 {tstop_clk} 1 {tstop_clk+10p} 0)
+bclk clk_src 0 v = v(clk_run)*v(clk_gate)
+xclkin clk clk_src vdd 0 sg13g2_buf_4
+ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vdd} {tsleep} {vdd} {tsleep+100p} 0)
+
+* RSTCNT = 16
+vr0 r0 0 0
+vr1 r1 0 0
+vr2 r2 0 0
+vr3 r3 0 0
+vr4 r4 0 {vdd}
+vr5 r5 0 0
+vr6 r6 0 0
+
+xseq clk en r0 r1 r2 r3 r4 r5 r6 bias_en integ_reset dvalid vdd 0 linsd_seq_cells
+xcore vinp vinn vcm vrefp vrefn ibias clk bias_en integ_reset dout vdd 0 linsd_core
+cdout dout 0 20f
+cdvalid dvalid 0 20f
+
+.save v(integ_reset) v(dvalid) v(bias_en) i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvibias)
+.tran 1n 10m
+
+* SUPPLY CURRENT
+* Read 200 ns into sleep and again after 10 ms, once nodes left floating would have drifted.
+.meas tran idd_early_a avg par('abs(i(vvdd)) + abs(i(vvcm)) + abs(i(vvrefp)) + abs(i(vvrefn)) + abs(i(vvibias))') from={tearly-20n} to={tearly}
+.meas tran idd_static_a avg par('abs(i(vvdd)) + abs(i(vvcm)) + abs(i(vvrefp)) + abs(i(vvrefn)) + abs(i(vvibias))') from={tstatic-100u} to={tstatic}
+.meas tran reset_early find v(integ_reset) at={tearly}
+.meas tran valid_early find v(dvalid) at={tearly}
+.meas tran reset_static find v(integ_reset) at={tstatic}
+.meas tran valid_static find v(dvalid) at={tstatic}
+.meas tran dvalid_seen max v(dvalid) from={ten} to={tsleep}
+
+.control
+run
+let idd_early_ua = idd_early_a*1e6
+let idd_static_ua = idd_static_a*1e6
+let idd_ua = idd_early_ua
+if idd_static_ua > idd_early_ua
+  let idd_ua = idd_static_ua
+end
+let sleep_state_errors = 0
+if reset_early < 0.55
+  let sleep_state_errors = sleep_state_errors + 1
+end
+if reset_static < 0.55
+  let sleep_state_errors = sleep_state_errors + 1
+end
+if valid_early > 0.55
+  let sleep_state_errors = sleep_state_errors + 1
+end
+if valid_static > 0.55
+  let sleep_state_errors = sleep_state_errors + 1
+end
+if dvalid_seen < 0.55
+  let sleep_state_errors = sleep_state_errors + 1
+end
+print idd_early_ua
+print idd_static_ua
+print idd_ua
+print sleep_state_errors
+if sleep_state_errors > 0
+  echo "Error: the sequencer is not in its sleep state when idd_ua is read, or never converted"
+end
+.endc
+.end
