@@ -49,9 +49,5 @@ run
 setplot noise2
 let in_uvrms = inoise_total*1e6
 print in_uvrms
-setplot noise1
-meas noise density_100k find inoise_spectrum at=100k
-let density_100k_nv = density_100k*1e9
-print density_100k_nv
 .endc
 .end

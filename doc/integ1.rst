@@ -1,0 +1,158 @@
+First integrator
+================
+
+``linsd_integ1`` is an active RC integrator built around a fully differential
+two-stage OTA with an NMOS input pair and a class A PMOS output stage. We size
+it as one three-stage amplifier (thesis "An 11-bit, 12.5-MHz, Low-Power,
+Low-Voltage, Continuous-Time Sigma-Delta Modulator in 0.13 um CMOS Technology",
+sections 4.2.2 and 4.2.3). The Norton equivalent of the source and Rin is the
+first stage, C1 is the outer nested-Miller capacitor and Cc the inner one, and
+one rsil nulling resistor Rc per side joins both capacitors to the output. The
+P-side C1 runs from the P virtual ground to the N output side.
+
+Every feedback path (C1, Cc through Rc, the CMFB sense) leaves from VFBP and
+VFBN, so the loop benches can break the loop between the OTA outputs and the
+feedback network.
+
+Sizing
+------
+
+We took the four steps of section 4.2.2 in order, and then moved gm1, Cc and Rc
+together against the loop margin at the OTA output, which the thesis does not
+treat.
+
+1. R and gm1. Rin is 19 kOhm of rppd, so R is 20 kOhm with the 1 kOhm source,
+   and C1 is 1.5625 pF of cmim (RC = 31.25 ns, a1 = 0.5). The input pair must
+   work with its gates at 0.6 V and 1.08 V at -40 C, which leaves no room for a
+   PMOS pair (a source-gate voltage of 0.54 V at ss_cold). The NMOS pair runs at gm/ID 21 and
+   21 uA a side, so gm1 is 0.47 mS. The first cut used 40 um x 1 um, and its
+   flicker noise was twice the budget. The pair is now 60 um x 1.5 um, and the
+   PMOS loads and their bias diodes are 2 um long for the same reason.
+2. Cc. The integrator must stay within 5 % and 10 degrees of -1/(sRC) at
+   32 MHz, so the OTA's unity gain gm1/Cc must sit far above 1/(2 pi RC) =
+   5.1 MHz. Cc = 0.45 pF puts it near 170 MHz. A larger Cc improves the loop
+   margin and costs phase at 32 MHz.
+3. gm2. The output stage runs 110 uA a side at gm/ID 14.5 (gm2 = 1.6 mS). The
+   model places the non-dominant pole pair near 230 MHz with moderate damping,
+   and gm2 sets the loop margin more than any other value. 110 uA is also three
+   times the 33 uA that the 9.2 kOhm load draws at 0.3 V.
+4. Rc. Above Cc'/(gm2 (C + Cc)) the nulling resistor turns the low-frequency
+   zero into a left-half-plane zero near 1/(Rc (C + Cc)), which offsets the
+   gm1/Cc pole. Each 100 Ohm adds about 2.3 degrees of phase at 32 MHz and
+   takes about 2 degrees of loop margin, so Rc = 450 Ohm is a compromise.
+
+The CMFB senses the outputs through two 40 kOhm rppd resistors and compares
+their mid-point with VCM in an NMOS pair. Its diode drives three quarters of
+each first-stage load, and the rest is fixed from the IB diode. The fixed part
+is one finger so that the steered part carries the right current at balance.
+The first cut had them half and half and held the output common mode 40 mV low.
+The sense capacitors of the thesis were left out, because the common-mode loop
+has 95 degrees of margin without them and they load the differential output.
+
+Power-down clamps pull the IB gate, the CMFB diodes and both first-stage outputs
+to VDD and the NMOS bias to VSS while EN is low. Transmission gates short each
+C1 while RST is high.
+
+Main devices
+------------
+
+============ ================ ======= ===========================================
+Device       W / L (um)       Current Role
+============ ================ ======= ===========================================
+XM1, XM2     60 / 1.5, 6 f.   21 uA   input pair, gm/ID 21
+XMT          16 / 1, 8 f.     43 uA   tail
+XML1P/N      6 / 2            5 uA    fixed part of the first-stage load
+XML2P/N      18 / 2, 3 f.     16 uA   CMFB-steered part of the load
+XMOP/N       60 / 0.25, 6 f.  110 uA  output stage, gm/ID 14.5
+XMSP/N       36 / 1, 18 f.    110 uA  output current sources
+XMC1, XMC2   2 / 0.5          5 uA    CMFB pair
+XC1P/N       32.22 x 32.22            C1 = 1.5625 pF, cmim
+XCCP/N       17.27 x 17.27            Cc = 0.45 pF, cmim
+XRCP/N       0.5 / 31.5               Rc = 450 Ohm, rsil
+XRIP/N       0.5 / 37.14              Rin = 19 kOhm, rppd
+============ ================ ======= ===========================================
+
+Model and transistors
+---------------------
+
+``spice/integ_tf.py`` solves the nodal equations of the small-signal circuit of
+the thesis' Fig. 4.5, with the DAC legs and the virtual-ground capacitance
+added, and prints its poles, zeros, loop margin and the error at 32 MHz. Its
+integ1 values come from the tt operating point of the schematic in the loop
+bench, with junction and wiring capacitances estimated. With ``--compare`` it
+runs the closed integrator on transistors (schematic, through ``linsd_bias``
+and with ``linsd_integ2`` and the sum resistors as load) and writes
+``img/integ1_bode.png``. The plot was made by
+``python3 spice/integ_tf.py --compare --corner tt``.
+
+.. image:: img/integ1_bode.png
+
+The curves agree from 10 kHz to about 80 MHz. Above that the transistors lose
+phase sooner, and the extra phase loss grows to about 15 degrees at 300 MHz.
+This is the same discrepancy that appears as 60 degrees of loop margin in the
+model against 50 degrees in the bench.
+
+At 32 MHz, against each corner's own Rin C1 (read from the same run):
+
+======== ====================== =====================
+Corner   Gain against ideal     Phase against ideal
+======== ====================== =====================
+model    0.965                  -6.7 deg
+tt       0.981                  -8.2 deg
+ss_cold  0.970                  -9.5 deg
+ff_hot   0.994                  -6.0 deg
+======== ====================== =====================
+
+Measured figures
+----------------
+
+All figures are from the schematic. The loop figures are from
+``benches/integ1_loop.sp``, run at each corner with the corner's model sections
+and temperature added to a copy of the deck.
+
+========================== ======== ======== ========
+Figure                     tt       ss_cold  ff_hot
+========================== ======== ======== ========
+pm_dm_deg                  50.2     50.4     49.8
+pm_cm_deg                  99.1     102.2    95.9
+DM unity gain (MHz)        230      252      213
+current from VDD (uA)      294      262      322
+output common mode (V)     0.609    0.605    0.613
+OTA gain at 10 kHz (dB)    47.4     47.2     47.9
+========================== ======== ======== ========
+
+The differential loop gain has a pair of right-half-plane poles near 30 MHz.
+With the loop broken at the output, the path from the first-stage output
+through Cc and C1 back to the virtual ground closes a local positive loop.
+The phase passes +180 degrees while the loop gain is still above 20 dB, which
+we read as the two positive encirclements of -1 that these poles need. The
+margin is therefore taken from the wrapped phase at the last unity crossing.
+The closed integrator shows no resonance near 30 MHz in the plot above, and no
+transient check of stability was run.
+
+Input-referred noise, from a ``.noise`` run of the closed integrator with the
+1 kOhm source and 40 kOhm rppd to VCM at each virtual ground (default solver):
+
+===================================== ============== ==============
+Contribution, 1 kHz to 500 kHz        tt             ff_hot
+===================================== ============== ==============
+total                                 25.8 uVrms     29.4 uVrms
+OTA (every device but Rin)            14.9 uVrms     16.7 uVrms
+Rin, both sides                       16.8 uVrms
+DAC legs, both sides                  12.2 uVrms     13.9 uVrms
+total density at 100 kHz              37.6 nV/rtHz   42.9 nV/rtHz
+OTA density at 100 kHz                20.4 nV/rtHz   23.0 nV/rtHz
+===================================== ============== ==============
+
+The rppd Rin makes its thermal noise in ``.noise`` (11.85 uVrms a side,
+4kTR of 19 kOhm). The OTA is over its 12 uVrms share at tt, and flicker noise
+of the pair and the loads still dominates below 100 kHz.
+
+Not run yet
+-----------
+
+- Output swing. A 1 MHz sine run for about +-0.3 V a side left a differential
+  offset of 0.23 V from the start-up transient, so it gives no clean linear
+  swing figure. It needs a longer run or a start from reset.
+- Power-down current, reset mode and mismatch.
+- Noise at ss_cold. The Rin row at ff_hot was not read out.

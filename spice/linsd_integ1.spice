@@ -1,0 +1,74 @@
+* linsd_integ1
+.subckt linsd_integ1 VINP VINN VGP VGN VOUTP VOUTN VFBP VFBN VCM RST EN IB VDD VSS
+
+* ENABLE AND RESET INVERTERS
+XMIP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRIP RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRIN RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* BIAS
+XMPB IB IB VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 10 uA from linsd_bias, gm/ID 9, L = 2u for the flicker noise of the loads
+XMPN NB IB VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 10 uA into the nmos reference
+XMNB NB NB VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 5 uA a 2u finger, gm/ID 14 at tt
+XMT TAIL NB VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 43 uA, Vds near 0.2 V at ss_cold
+
+* INPUT PAIR
+XM1 AP VGP TAIL VSS sg13_lv_nmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; gm/ID 21 at 21 uA, gm1 0.46 mS, 90 um2 for flicker noise
+XM2 AN VGN TAIL VSS sg13_lv_nmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; matched to XM1
+
+* FIRST-STAGE LOADS
+XML1P AP IB VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; fixed part, 5 uA at gm/ID 9, long for flicker noise
+XML1N AN IB VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; fixed part
+XML2P AP VCTRL VDD VDD sg13_lv_pmos w=18u l=2u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u ; 15 uA steered by the CMFB
+XML2N AN VCTRL VDD VDD sg13_lv_pmos w=18u l=2u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u ; 15 uA steered by the CMFB
+
+* OUTPUT STAGE
+XMOP VOUTP AP VDD VDD sg13_lv_pmos w=60u l=0.25u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; gm2 1.6 mS at 110 uA, gm/ID 14.5, sets the loop margin
+XMON VOUTN AN VDD VDD sg13_lv_pmos w=60u l=0.25u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; gm2 1.6 mS at 110 uA
+XMSP VOUTP NB VSS VSS sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u ; 110 uA class A, 3 times the 33 uA into the load at 0.3 V
+XMSN VOUTN NB VSS VSS sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u ; 110 uA class A
+
+* COMMON-MODE FEEDBACK
+XRSP VFBP VCMS VSS rppd w=0.5u l=78.5u ; 40 kOhm sense, light against the 9.2 kOhm load
+XRSN VFBN VCMS VSS rppd w=0.5u l=78.5u ; 40 kOhm sense
+XMC1 VCTRL VCMS CTAIL VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 16 at 5 uA, nmos for the 0.6 V common mode
+XMC2 VDUM VCM CTAIL VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to XMC1
+XMCT CTAIL NB VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 10 uA
+XMC3 VCTRL VCTRL VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; diode, 5 uA mirrored 3 times into XML2P and XML2N
+XMC4 VDUM VDUM VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; balances XMC3
+
+* INTEGRATION AND COMPENSATION
+XC1P VGP XN cap_cmim w=32.22u l=32.22u ; C1 1.5625 pF, a1 = T/(Rin C1) = 0.5 with the 1 kOhm source
+XC1N VGN XP cap_cmim w=32.22u l=32.22u ; C1
+XCCP AP XP cap_cmim w=17.27u l=17.27u ; Cc 0.45 pF, OTA unity gain gm1/Cc near 180 MHz
+XCCN AN XN cap_cmim w=17.27u l=17.27u ; Cc
+XRCP XP VFBP VSS rsil w=0.5u l=31.5u ; Rc 450 Ohm, its zero offsets the gm1/Cc pole at tt
+XRCN XN VFBN VSS rsil w=0.5u l=31.5u ; Rc
+
+* INPUT RESISTORS
+XRIP VINP VGP VSS rppd w=0.5u l=37.14u ; Rin 19 kOhm
+XRIN VINN VGN VSS rppd w=0.5u l=37.14u ; Rin
+
+* RESET SWITCHES
+XMRNP VGP RST XN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 2 kOhm with XMRPP at 0.6 V
+XMRPP VGP RSTB XN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRNN VGN RST XP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRPN VGN RSTB XP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* POWER-DOWN CLAMPS
+XMKB IB EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKN NB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKC VCTRL EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKD VDUM EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKP AP EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKM AN EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WIRE LOADS
+XWGP VGP VSS cparasitic c=15f
+XWGN VGN VSS cparasitic c=15f
+XWOP VOUTP VSS cparasitic c=20f
+XWON VOUTN VSS cparasitic c=20f
+XWAP AP VSS cparasitic c=10f
+XWAN AN VSS cparasitic c=10f
+.ends linsd_integ1

@@ -1,0 +1,18 @@
+linsd_seq as kit cells: wake-up at RSTCNT=16 and sleep with CLK stopped
+
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.include linsd_seq_cells.spice
+.include seq_wake_stimulus.spice
+
+XSEQ CLK EN RSTCNT0 RSTCNT1 RSTCNT2 RSTCNT3 RSTCNT4 RSTCNT5 RSTCNT6
++ BIAS_EN INTEG_RESET DVALID VDD VSS linsd_seq_cells
+
+.control
+set num_threads=1
+save v(CLK) v(EN) v(BIAS_EN) v(INTEG_RESET) v(DVALID)
+tran 200p 360n
+wrdata seq_wake.txt v(CLK) v(EN) v(BIAS_EN) v(INTEG_RESET) v(DVALID)
+.endc
+
+.end
