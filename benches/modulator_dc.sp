@@ -38,7 +38,8 @@ cdout dout 0 20f
 cdvalid dvalid 0 20f
 
 .save v(clk) v(dout) v(dvalid) v(en) v(vinp_src) v(vinn_src)
-.tran 0.1n 11.8u
+* The 1 ns step bounds the step between clock edges only; edges take their own small steps.
+.tran 1n 11.8u
 
 .control
 run

@@ -31,15 +31,17 @@ xdut vinp vinn vcm vrefp vrefn ibias clk en r0 r1 r2 r3 r4 r5 r6 dout dvalid vdd
 cdout dout 0 20f
 cdvalid dvalid 0 20f
 
-.save v(clk) v(dout) v(dvalid) i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvibias)
-.tran 0.1n 33.5u
-
-* POWER
-* Taken after wake-up, over the rest of the conversion.
-.meas tran power_w avg par('-{vdd}*i(vvdd) - {vcm}*i(vvcm) - {vrefp}*i(vvrefp) - {vrefn}*i(vvrefn) - {vdd}*i(vvibias)') from=2u to=33.5u
+.save v(clk) v(dout) v(dvalid) v(vdd) v(vcm) v(vrefp) v(vrefn) v(vibias) i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvibias)
+* The 1 ns step bounds the step between clock edges only; edges take their own small steps.
+.tran 1n 33.5u
 
 .control
 run
+
+* POWER
+* Mean of V times I of every supply and reference, after wake-up, over the rest of the conversion.
+let supply_power = -(v(vdd)*i(vvdd) + v(vcm)*i(vvcm) + v(vrefp)*i(vvrefp) + v(vrefn)*i(vvrefn) + v(vibias)*i(vvibias))
+meas tran power_w avg supply_power from=2u to=33.5u
 let power_mw = power_w*1e3
 print power_mw
 wrdata bits.txt v(clk) v(dout) v(dvalid)

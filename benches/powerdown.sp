@@ -4,7 +4,7 @@ linsd power-down current after a conversion, sequencer as kit cells
 .include include/supplies.sp
 
 .param vdd=1.32 vcm=0.6 vrefp=1.0 vrefn=0.2
-.param period=15.625n ten=50n tsleep=1.205u tstop_clk={78.1*period}
+.param period=15.625n ten=50n tsleep=0.505u tstop_clk={33.1*period}
 .param tearly={tsleep+200n} tstatic=10m
 
 * INPUTS AT VCM
@@ -15,7 +15,8 @@ vinp0 vinp_src vcm 0
 vinn0 vinn_src vcm 0
 
 * CLOCK
-* Stopped after one rising edge in sleep, while low.
+* Stopped after one rising edge in sleep, while low. A few cycles of conversion before sleep
+* leave every node where a real burst would.
 vclkrun clk_run 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 vclkgate clk_gate 0 pwl(0 1 {tstop_clk} 1 {tstop_clk+10p} 0)
 bclk clk_src 0 v = v(clk_run)*v(clk_gate)
@@ -37,12 +38,9 @@ cdout dout 0 20f
 cdvalid dvalid 0 20f
 
 .save v(integ_reset) v(dvalid) v(bias_en) i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvibias)
-.tran 1n 10m
+.options xtrtol=7
+.tran 1n 10m 0 20u
 
-* SUPPLY CURRENT
-* Read 200 ns into sleep and again after 10 ms, once nodes left floating would have drifted.
-.meas tran idd_early_a avg par('abs(i(vvdd)) + abs(i(vvcm)) + abs(i(vvrefp)) + abs(i(vvrefn)) + abs(i(vvibias))') from={tearly-20n} to={tearly}
-.meas tran idd_static_a avg par('abs(i(vvdd)) + abs(i(vvcm)) + abs(i(vvrefp)) + abs(i(vvrefn)) + abs(i(vvibias))') from={tstatic-100u} to={tstatic}
 .meas tran reset_early find v(integ_reset) at={tearly}
 .meas tran valid_early find v(dvalid) at={tearly}
 .meas tran reset_static find v(integ_reset) at={tstatic}
@@ -51,6 +49,17 @@ cdvalid dvalid 0 20f
 
 .control
 run
+
+* SUPPLY CURRENT
+* Read 200 ns into sleep and again after 10 ms, once nodes left floating would have drifted.
+let idd = abs(i(vvdd)) + abs(i(vvcm)) + abs(i(vvrefp)) + abs(i(vvrefn)) + abs(i(vvibias))
+meas tran idd_early_a avg idd from=0.685u to=0.705u
+meas tran idd_static_a avg idd from=9.9m to=10m
+meas tran vdd_static_a avg i(vvdd) from=9.9m to=10m
+meas tran vrefp_static_a avg i(vvrefp) from=9.9m to=10m
+meas tran vrefn_static_a avg i(vvrefn) from=9.9m to=10m
+meas tran vcm_static_a avg i(vvcm) from=9.9m to=10m
+meas tran ibias_static_a avg i(vvibias) from=9.9m to=10m
 let idd_early_ua = idd_early_a*1e6
 let idd_static_ua = idd_static_a*1e6
 let idd_ua = idd_early_ua
