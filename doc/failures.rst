@@ -4,6 +4,19 @@ Design failures
 Each failure met while building linsd, with its cause and the fix. Runs are schematic runs unless
 said otherwise.
 
+Circuit
+-------
+
+DAC legs switched by Q and QB
+   The first modulator run at tt reached 54.4 dB, with the second harmonic at -54.5 dBc and the
+   SNR at 70.3 dB without the harmonics (``runs/function_typical/attempt1.txt``). Each DAC leg
+   took its NMOS gate from Q and its PMOS gate from QB, which lags Q by about 100 ps in the
+   quantizer. A rising decision moved both legs at once, a falling one 100 ps later, so the
+   error grew with the number of transitions and so with the signal. Both legs are now the same
+   circuit, driven from Q and a local complement, so the differential output moves at the same
+   time for either decision. ``benches/dac.sp`` compares a 1010 pattern with a 1100 pattern:
+   2585 ppm of full scale before, 51 ppm after, at tt.
+
 Measurement
 -----------
 
@@ -42,3 +55,41 @@ Helper subcircuits defined twice
    The DAC's gates were small subcircuits of their own in ``spice/linsd_dac.spice``. The
    sign-off netlist of the cell and the deck's include then both defined them, and ngspice
    warned of redefinitions. The gates are now drawn flat inside ``linsd_dac``.
+
+Simulator
+---------
+
+Modulator runs three times too slow
+   ngspice drops trtol to 1 when XSPICE devices are present (the cosimulated sequencer), and
+   a step of 0.1 ns in ``.tran`` is also its largest step. 4 us of the modulator had not
+   finished after 15 minutes. The benches now step at 1 ns, which bounds only the step between
+   clock edges, and ``xtrtol=7`` restores the usual truncation tolerance. The edges still take
+   about 80 points a cycle at some 6 iterations each, and one 2,110-cycle sine run takes about
+   40 CPU-minutes.
+
+Looser tolerances and the trapezoidal rule
+   Trapezoidal integration ran the sine bench in 9 minutes but stopped on a too-small timestep
+   at 9.2 us, and it rejected steps after the cosimulated sequencer had moved on, which Icarus
+   reports as a time reversal. vntol = 10 uV, abstol = 0.1 nA and chgtol = 1 pC stopped the
+   same way. We kept Gear integration at the default tolerances.
+
+KLU in the power-down bench
+   With KLU the power-down bench stopped on a too-small timestep at the fifth clock edge, in the
+   input clock buffer. Without KLU it runs, and KLU gave no gain on the modulator either (40.1 s
+   against 40.9 s for 0.6 us), so no bench uses it.
+
+DAC bench stopped at an edge
+   Gear at reltol = 1e-3 with a 10 ps largest step stopped on a too-small timestep at an edge
+   of the DAC bench; with a 50 ps largest step it runs.
+
+Too-small timestep at ss_cold
+   At ss_cold the sine bench stopped 6 ns after EN rose and the DC bench at 2.37 us, and neither
+   reltol = 1e-4, reltol = 5e-4 nor 50 iterations a timepoint moved the stop. 10 aF from every
+   node to ground (``cshunt``) let both run past it, with 1 TOhm (``rshunt``) for the nodes that
+   the operating point had found singular. Both are far below the wiring loads and the leakage.
+
+Time reversal in the cosimulated sequencer
+   At the sequencer's output edges ngspice rejected a step after Icarus had moved on, and the
+   Icarus shim reported a step back of about 5 ps as an error, which voids the run. The shim
+   reports only steps back of more than one tick, so the cosimulation wrapper now runs at a
+   10 ps tick, which is fine enough for a 64 MHz sequencer.

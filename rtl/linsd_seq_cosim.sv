@@ -1,6 +1,9 @@
 // Wrapper of linsd_seq for ngspice d_cosim, starting from a seeded random state.
 
-`timescale 1ns/1ps
+// ngspice can reject an analog step after the Verilog side has moved on, and the Icarus shim
+// reports a step back of more than one tick as an error. The 10 ps tick absorbs the 5 ps steps
+// back that were seen at the sequencer's output edges.
+`timescale 1ns/10ps
 
 module linsd_seq_cosim (
     input  logic [8:0] pins_in,    // CLK, EN, RSTCNT[6:0]
@@ -10,7 +13,7 @@ module linsd_seq_cosim (
     // The draw from this seed is an awake state (sync 11, dvalid high,
     // integ_reset low), which only a working EN clear can remove.
     localparam int START_STATE_SEED = 365;
-    localparam realtime POWER_UP_TIME = 0.001;
+    localparam realtime POWER_UP_TIME = 0.01;
 
     logic started = 1'b0;
     int   seed;
@@ -18,7 +21,7 @@ module linsd_seq_cosim (
 
     // POWER-UP
     // The flip-flops take a random state at time 0, as in a powered-up cell.
-    // CLK is parked high and EN unknown for 1 ps, so that ngspice's first
+    // CLK is parked high and EN unknown for one tick, so that ngspice's first
     // input values make a clean falling EN edge after the state is in place,
     // whatever their order against this block at time 0.
     initial begin
