@@ -76,7 +76,8 @@ No limit was eased for any of them.
      - serious
      - Every gate in a current path is pulled to its off rail in power-down. ``powerdown`` reads the
        current 200 ns into sleep and again after 10 ms, and ``idd_ua`` is the larger.
-     - ``powerdown``, row ``powerdown_current``
+     - ``powerdown``, row ``powerdown_current`` (open: the 10 ms of sleep does not finish within
+       the bench's 60 minutes yet, and a shorter run read 2.14 uA of leakage)
    * - 11
      - The direct path tapped from the DAC's 0.8 V switched node with the weight k0 is twice as
        strong as intended, since the coefficients are in units of the 0.4 V full scale.

@@ -9,13 +9,22 @@ Circuit
 
 DAC legs switched by Q and QB
    The first modulator run at tt reached 54.4 dB, with the second harmonic at -54.5 dBc and the
-   SNR at 70.3 dB without the harmonics (``runs/function_typical/attempt1.txt``). Each DAC leg
+   SNR at 75.6 dB in the in-band bins that hold no harmonic (``runs/function_typical/attempt1.txt``). Each DAC leg
    took its NMOS gate from Q and its PMOS gate from QB, which lags Q by about 100 ps in the
    quantizer. A rising decision moved both legs at once, a falling one 100 ps later, so the
    error grew with the number of transitions and so with the signal. Both legs are now the same
    circuit, driven from Q and a local complement, so the differential output moves at the same
    time for either decision. ``benches/dac.sp`` compares a 1010 pattern with a 1100 pattern:
    2585 ppm of full scale before, 51 ppm after, at tt.
+
+Quantizer output edges of unequal delay
+   With the DAC legs driven alike, the modulator reached 58.1 dB at tt and 59.5 dB at ff_hot, the
+   second harmonic still at -58.4 dBc (``runs/function_typical/attempt2.txt``). Driven by the
+   quantizer itself rather than a kit buffer, the DAC reads 2077 ppm at tt and 3655 ppm at
+   ss_cold on the 1010 against 1100 patterns, because Q rises 67 ps (tt) to 92 ps (ss_cold)
+   sooner than it falls after the falling clock edge. The slave's transmission gate opens its
+   NMOS with CKB one inverter before its PMOS with CK. Not fixed yet: the planned fix gives the
+   gate clock phases of matched delay and adds the quantizer-driven DAC bench to the project.
 
 Measurement
 -----------
@@ -59,6 +68,12 @@ Helper subcircuits defined twice
 Simulator
 ---------
 
+Power-down bench too slow
+   The power-down bench converts for 0.5 us with the kit-cell sequencer (about 700 more
+   transistors) and then sleeps for 10 ms. In the sign-off run it had not finished after 60
+   minutes, and a scratch run with 1 ms of sleep had not finished after 16 minutes, so the sleep
+   itself takes small steps, most likely on nodes that drift slowly on leakage. Not fixed yet.
+
 Modulator runs three times too slow
    ngspice drops trtol to 1 when XSPICE devices are present (the cosimulated sequencer), and
    a step of 0.1 ns in ``.tran`` is also its largest step. 4 us of the modulator had not
@@ -87,6 +102,13 @@ Too-small timestep at ss_cold
    reltol = 1e-4, reltol = 5e-4 nor 50 iterations a timepoint moved the stop. 10 aF from every
    node to ground (``cshunt``) let both run past it, with 1 TOhm (``rshunt``) for the nodes that
    the operating point had found singular. Both are far below the wiring loads and the leakage.
+
+Too-small timestep at the bench's IBIAS reference
+   With the shunts in place, the sine bench at ss_cold still stopped at 3.35 us, at the gate of
+   the bench's IBIAS mirror (``ibref``), fed by an ideal 10 uA source. A change of the
+   quantizer moved the stop to 55 ns at tt. 1 pF from that gate to its supply let both run past
+   the first 0.3 us (a scratch run on the third attempt's circuit). Not in this landing: the
+   capacitor goes into ``benches/include/supplies.sp`` with the next attempt.
 
 Time reversal in the cosimulated sequencer
    At the sequencer's output edges ngspice rejected a step after Icarus had moved on, and the

@@ -37,7 +37,7 @@ def main():
     axes.axvline(measure.BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dBFS (Hann)")
-    axes.set_title(f"{arguments.title}: SNDR {sndr:.1f} dB, {len(bits)} bits, tone {tone / 1e3:.1f} kHz", fontsize=9)
+    axes.set_title(f"{arguments.title}\nSNDR {sndr:.1f} dB, {len(bits)} bits, tone {tone / 1e3:.1f} kHz", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.set_ylim(-140, 5)
     figure.tight_layout()

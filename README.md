@@ -18,7 +18,46 @@ BIAS (IBIAS) feeds INTEG1, INTEG2 and QUANT     SEQ (CLK, EN, RSTCNT) -> bias_en
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (no block is drawn yet) in the sign-off run of commit
+687e9b1 in a clean clone (`.ci/run`), except where a row says otherwise. Worst means the worst
+corner or sample. Rows marked open stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_typical, SNDR on transistors | at least 66 dB | 58.0 dB | tt | open: second harmonic |
+| function, SNDR on transistors | at least 66 dB | 58.0 dB at tt, 59.6 dB at ff_hot; ss_cold stopped on a too-small timestep | every corner | open |
+| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.38 %FS | ff_hot | met |
+| dc_mean_mismatch, 5 fixed seeds | at most 1.5 %FS | 0.53 %FS | tt, seed 3 | met |
+| wake_up, EN to DVALID | at most 2.0 us | 1.93 us (RSTCNT 120) | every corner | met |
+| wake_up_stretch | at most 1.0 us | 1.93 us at RSTCNT 120, 0.81 us at the default 48 | every corner | stretch, unmet |
+| power | at most 1.6 mW | 0.708 mW | tt | met |
+| powerdown_current | at most 2 uA | no figure: the bench's 10 ms of sleep did not finish in 60 minutes; 2.14 uA 200 ns into sleep in a 1.5 us scratch run of an earlier version | ff_hot | open |
+| input_noise, .noise estimate | at most 40 uVrms | 30.6 uVrms | ff_hot | met |
+| integ1_pm_dm / integ1_pm_cm | at least 45 deg | 49.8 / 95.9 deg | ff_hot | met |
+| integ2_pm_dm / integ2_pm_cm | at least 45 deg | 51.4 / 98.3 deg | ff_hot | met |
+| sequencer_bench | 0 errors | 0 | RTL, Icarus | met |
+| sequencer_reset | 0 unknown outputs | 0 | RTL, Icarus | met |
+| sndr, sndr_stretch, model_agreement | 66 dB, 69 dB, 0.5 %FS | no figure | model | open: the model is not built |
+| sequencer_route, _setup, _hold | 0, 0 ns, 0 ns | no figure | flow | open: the flow is not built |
+| sum_time_constant (own) | at most 1 ns | 0.23 ns | ff_hot | met |
+| sum_direct_weight (own), k0/2 against c1/a1 | 0.9 to 1.1 | 1.010 | ss_cold | met |
+| dac_symmetry (own), 1010 against 1100 | at most 300 ppm | 52 ppm | tt | met |
+| quantizer_decisions (own) | 0 errors | 0 | every corner | met |
+| quantizer_hold (own), latch hold past sampling | at least 0 ps | 615 ps | ff_hot | met |
+
+The modulator converts: at tt its bitstream follows the -6 dBFS sine, and the in-band bins that
+hold no harmonic give an SNR of 72 dB, near the ideal loop's 70 dB. The second harmonic at -58.4 dBc keeps the SNDR
+under the limit. Its cause is traced to the quantizer's output, whose rising edge comes 67 ps (tt)
+to 92 ps (ss_cold) before its falling edge and lengthens every high pulse of the DAC
+(`runs/function_typical/attempt2.txt`, `doc/failures.rst`). A second flip-flop for QB, with
+each DAC leg on one of the two outputs, brought the second harmonic to -81 dBc at tt in runs
+that ngspice stopped before the end of the record (`runs/function_typical/attempt3.txt`). That
+change waits for the too-small timesteps of the long runs to be understood.
+
+![Spectrum of the bitstream at tt](doc/img/sine_tt.png)
+
+The spectrum comes from the sign-off run's tt bitstream of the row function_typical (schematic),
+plotted by `tools/plot_spectrum.py`.
 
 ## Blocks
 
@@ -78,4 +117,16 @@ make test     # the tests
 
 ## CPU budget
 
-CPU
+The plan estimated 10 to 20 CPU-minutes for one modulator_sine run. Measured with one ngspice
+thread on this machine (`runs/cpu_time.txt`, schematic, tt), with three other simulations running:
+
+| Bench | Simulated | CPU time |
+|---|---|---|
+| modulator_sine | 2,110 cycles, 33.5 us | 2459 s (41 min) |
+| modulator_dc | two wake-ups, 11.8 us | 872 s (15 min) |
+
+A run costs about 80 timepoints a clock cycle at some 6 Newton iterations each, almost all of it in
+the PSP model's evaluation. The whole sign-off runs modulator_sine at three corners and
+modulator_dc at three corners and five mismatch samples, which on 8 cores took 4400 s (73 minutes) of the 78-minute `.ci/run`
+of commit 687e9b1; the power-down bench ran into its 60-minute limit there. `minutes` is 100 for modulator_sine, 60 for modulator_dc and
+powerdown.
