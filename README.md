@@ -29,7 +29,7 @@ corner or sample. Rows marked open stand in `signoff/pending` with their reasons
 | dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.38 %FS | ff_hot | met |
 | dc_mean_mismatch, 5 fixed seeds | at most 1.5 %FS | 0.53 %FS | tt, seed 3 | met |
 | wake_up, EN to DVALID | at most 2.0 us | 1.93 us (RSTCNT 120) | every corner | met |
-| wake_up_stretch | at most 1.0 us | 1.93 us at RSTCNT 120, 0.81 us at the default 48 | every corner | stretch, unmet |
+| wake_up_stretch | at most 1.0 us | 1.93 us at RSTCNT 120; 0.81 us at the default 48 in sequencer_tb (RTL, Icarus) | every corner | stretch, unmet |
 | power | at most 1.6 mW | 0.708 mW | tt | met |
 | powerdown_current | at most 2 uA | no figure: the bench's 10 ms of sleep did not finish in 60 minutes; 2.14 uA 200 ns into sleep in a 1.5 us scratch run of an earlier version | ff_hot | open |
 | input_noise, .noise estimate | at most 40 uVrms | 30.6 uVrms | ff_hot | met |
@@ -45,8 +45,8 @@ corner or sample. Rows marked open stand in `signoff/pending` with their reasons
 | quantizer_decisions (own) | 0 errors | 0 | every corner | met |
 | quantizer_hold (own), latch hold past sampling | at least 0 ps | 615 ps | ff_hot | met |
 
-The modulator converts: at tt its bitstream follows the -6 dBFS sine, and the in-band bins that
-hold no harmonic give an SNR of 72 dB, near the ideal loop's 70 dB. The second harmonic at -58.4 dBc keeps the SNDR
+The modulator converts: at tt its bitstream follows the -6 dBFS sine, and in the earlier sign-off
+run of commit 6582f29 the in-band bins that hold no harmonic give an SNR of 72 dB, near the ideal loop's 70 dB. The second harmonic at -58.4 dBc keeps the SNDR
 under the limit. Its cause is traced to the quantizer's output, whose rising edge comes 67 ps (tt)
 to 92 ps (ss_cold) before its falling edge and lengthens every high pulse of the DAC
 (`runs/function_typical/attempt2.txt`, `doc/failures.rst`). A second flip-flop for QB, with
@@ -56,8 +56,8 @@ change waits for the too-small timesteps of the long runs to be understood.
 
 ![Spectrum of the bitstream at tt](doc/img/sine_tt.png)
 
-The spectrum comes from the sign-off run's tt bitstream of the row function_typical (schematic),
-plotted by `tools/plot_spectrum.py`.
+The spectrum comes from the tt bitstream of the row function_typical in the sign-off run of commit
+6582f29 (schematic, 58.1 dB), plotted by `tools/plot_spectrum.py`.
 
 ## Blocks
 
