@@ -15,7 +15,8 @@ DAC legs switched by Q and QB
    error grew with the number of transitions and so with the signal. Both legs are now the same
    circuit, driven from Q and a local complement, so the differential output moves at the same
    time for either decision. ``benches/dac.sp`` compares a 1010 pattern with a 1100 pattern:
-   2585 ppm of full scale before, 51 ppm after, at tt.
+   51 ppm of full scale after the change at tt, and 2585 ppm in a hand run of the same deck on the
+   old DAC with QB from a kit inverter (schematic).
 
 Quantizer output edges of unequal delay
    With the DAC legs driven alike, the modulator reached 58.1 dB at tt and 59.5 dB at ff_hot, the
@@ -25,6 +26,16 @@ Quantizer output edges of unequal delay
    sooner than it falls after the falling clock edge. The slave's transmission gate opens its
    NMOS with CKB one inverter before its PMOS with CK. Not fixed yet: the planned fix gives the
    gate clock phases of matched delay and adds the quantizer-driven DAC bench to the project.
+
+Power-down leakage at ff_hot
+   A block-by-block hand run in power-down at ff_hot (schematic, 200 ns after EN low, not a
+   project bench) drew about 0.26 uA into the first integrator, 0.21 uA into the second,
+   0.20 uA into the quantizer and 0.05 uA into the DAC, and the VCM source delivered another
+   0.95 uA. That current flows in through the input resistors and the closed reset switches and
+   leaves through the integrators' wide output current sinks, whose threshold near 0.14 V at
+   ff_hot leaves them conducting with their gates at VSS. Not fixed yet: the row
+   powerdown_current stays open. Candidates are a stacked cut-off switch under each sink and
+   longer sink devices.
 
 Measurement
 -----------
