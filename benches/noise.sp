@@ -24,6 +24,7 @@ ven en 0 {vdd}
 vrst1 rst1 0 0
 vrst2 rst2 0 {vdd}
 vq q 0 {vdd}
+vqb qb 0 0
 vclk clk 0 0
 
 xbias ibias en ib1 ib2 ibq vdd 0 linsd_bias
@@ -31,7 +32,7 @@ xint1 vinp vinn vgp vgn x1p x1n x1p x1n vcm rst1 en ib1 vdd 0 linsd_integ1
 xint2 x1p x1n x2p x2n x2p x2n vcm rst2 en ib2 vdd 0 linsd_integ2
 xsum x1p x1n x2p x2n tapp tapn sp sn 0 linsd_sum
 xquant sp sn clk en ibq qo qbo vdd 0 linsd_quant
-xdac q en vrefp vrefn vgp vgn tapp tapn vdd 0 linsd_dac
+xdac q qb en vrefp vrefn vgp vgn tapp tapn vdd 0 linsd_dac
 cqo qo 0 25f
 cqbo qbo 0 25f
 

@@ -19,9 +19,10 @@ vx2n x2n 0 pwl(0 {vcm} {tx2} {vcm} {tx2+100p} {vcm-step})
 * Driven as the quantizer drives it, into a virtual ground held at VCM.
 vqsrc qsrc 0 pwl(0 0 {tdac} 0 {tdac+100p} {vdd})
 xqbuf q qsrc vdd 0 sg13g2_buf_2
+xqinv qb q vdd 0 sg13g2_inv_1
 ven en 0 {vdd}
 vclk clk 0 0
-xdac q en vrefp vrefn vcm vcm tapp tapn vdd 0 linsd_dac
+xdac q qb en vrefp vrefn vcm vcm tapp tapn vdd 0 linsd_dac
 
 xbias ibias en ib1 ib2 ibq vdd 0 linsd_bias
 xsum x1p x1n x2p x2n tapp tapn sp sn 0 linsd_sum

@@ -68,7 +68,8 @@ XMBPN DB LP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 
 * FLIP-FLOP MASTER
 * The master is transparent while CK is high and holds from its falling edge.
-* In power-down the keepers set M1 low and S1 high, so Q is low and QB high with CLK stopped at either level.
+* In power-down the keepers set M1 and M1B low and S1 and S1B high, so Q and QB are both low
+* with CLK stopped at either level, and the DAC has both legs open.
 XMT1N M1 CK D VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; transmission gate
 XMT1P M1 CKB D VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; transmission gate
 XMM2P M2 M1 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives S1 through XMT3
@@ -83,8 +84,8 @@ XMT2P M1 CK M3 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 * FLIP-FLOP SLAVE
 XMT3N S1 CKB M2 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; in the path to Q
 XMT3P S1 CK M2 VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; in the path to Q
-XMS2P S2 S1 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives XMQBP and XMQBN
-XMS2N S2 S1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives XMQBP and XMQBN
+XMS2P S2 S1 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeper loop
+XMS2N S2 S1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeper loop
 XMS3PA S3 S2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, NAND with EN
 XMS3PB S3 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; sets S1 high in power-down
 XMS3NA S3 S2 S3A VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper
@@ -92,11 +93,38 @@ XMS3NB S3A EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XMT4N S1 CK S3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; feedback gate
 XMT4P S1 CKB S3 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; feedback gate
 
+* COMPLEMENT FLIP-FLOP
+* A second flip-flop takes DB through the same devices, so Q and QB rise and fall after the
+* same edges and a DAC leg on each sees a rising and a falling decision alike.
+* FLIP-FLOP MASTER B
+XMT1NB M1B CK DB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; transmission gate
+XMT1PB M1B CKB DB VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; transmission gate
+XMM2PB M2B M1B VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives S1B through XMT3NB and XMT3PB
+XMM2NB M2B M1B VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives S1B through XMT3NB and XMT3PB
+XMM3PAB M3AB M2B VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, NOR with ENB
+XMM3PBB M3B ENB M3AB VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper
+XMM3NAB M3B M2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper
+XMM3NBB M3B ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; sets M1B low in power-down
+XMT2NB M1B CKB M3B VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; feedback gate
+XMT2PB M1B CK M3B VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; feedback gate
+
+* FLIP-FLOP SLAVE B
+XMT3NB S1B CKB M2B VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; in the path to QB
+XMT3PB S1B CK M2B VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; in the path to QB
+XMS2PB S2B S1B VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeper loop
+XMS2NB S2B S1B VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeper loop
+XMS3PAB S3B S2B VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, NAND with EN
+XMS3PBB S3B EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; sets S1B high in power-down
+XMS3NAB S3B S2B S3AB VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper
+XMS3NBB S3AB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper
+XMT4NB S1B CK S3B VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; feedback gate
+XMT4PB S1B CKB S3B VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; feedback gate
+
 * OUTPUTS
 XMQP Q S1 VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 25 fF load in under 100 ps
 XMQN Q S1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 25 fF load
-XMQBP QB S2 VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 25 fF load
-XMQBN QB S2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 25 fF load
+XMQBP QB S1B VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 25 fF load
+XMQBN QB S1B VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 25 fF load
 
 * WIRE LOADS
 XCWIP INP VSS cparasitic c=5f ; sum node to the input pair

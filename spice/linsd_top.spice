@@ -21,7 +21,7 @@ xint1 VINP VINN VGP VGN X1P X1N X1P X1N VCM INTEG_RESET BIAS_EN IB1 VDD VSS lins
 xint2 X1P X1N X2P X2N X2P X2N VCM INTEG_RESET BIAS_EN IB2 VDD VSS linsd_integ2
 xsum X1P X1N X2P X2N TAPP TAPN SP SN VSS linsd_sum
 xquant SP SN CLKQ BIAS_EN IBQ Q QB VDD VSS linsd_quant
-xdac Q BIAS_EN VREFP VREFN VGP VGN TAPP TAPN VDD VSS linsd_dac
+xdac Q QB BIAS_EN VREFP VREFN VGP VGN TAPP TAPN VDD VSS linsd_dac
 
 * CLOCK AND OUTPUT BUFFERS
 xclkbuf CLKQ CLK VDD VSS sg13g2_buf_4
