@@ -4,8 +4,7 @@ linsd power-down current after a conversion, sequencer as kit cells
 .include include/supplies.sp
 
 .param vdd=1.32 vcm=0.6 vrefp=1.0 vrefn=0.2
-.param period=15.625n ten=50n tsleep=0.505u tstop_clk={33.1*period}
-.param tearly={tsleep+200n} tstatic=10m
+.param period=15.625n ten=50n tsleep=0.505u
 
 * INPUTS AT VCM
 * 1 kOhm a side from the bench completes the 20 kOhm input resistor.
@@ -15,13 +14,17 @@ vinp0 vinp_src vcm 0
 vinn0 vinn_src vcm 0
 
 * CLOCK
-* Stopped after one rising edge in sleep, while low. A few cycles of conversion before sleep
-* leave every node where a real burst would.
-vclkrun clk_run 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
-vclkgate clk_gate 0 pwl(0 1 {tstop_clk} 1 {tstop_clk+10p} 0)
-bclk clk_src 0 v = v(clk_run)*v(clk_gate)
+* 33 cycles, the last rising edge in sleep, then low. A few cycles of conversion before sleep
+* leave every node where a real burst would. The source itself ends, so the 10 ms of sleep runs
+* on long steps with no clock breakpoints.
+vclk clk_src 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period} 33)
 xclkin clk clk_src vdd 0 sg13g2_buf_4
 ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vdd} {tsleep} {vdd} {tsleep+100p} 0)
+
+* READ WINDOW
+* Sleep runs on steps of up to 20 us. The corners of this source are breakpoints, so the window
+* 200 ns into sleep keeps its points.
+vwindow window 0 pwl(0 0 0.685u 0 0.695u 1 0.705u 0)
 
 * RSTCNT = 16
 vr0 r0 0 0
@@ -38,17 +41,19 @@ cdout dout 0 20f
 cdvalid dvalid 0 20f
 
 .save v(integ_reset) v(dvalid) v(bias_en) i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvibias)
-.options xtrtol=7
 .tran 1n 10m 0 20u
 
-.meas tran reset_early find v(integ_reset) at={tearly}
-.meas tran valid_early find v(dvalid) at={tearly}
-.meas tran reset_static find v(integ_reset) at={tstatic}
-.meas tran valid_static find v(dvalid) at={tstatic}
-.meas tran dvalid_seen max v(dvalid) from={ten} to={tsleep}
 
 .control
 run
+
+* SLEEP STATE
+* Dot-measures leave no vectors for the control code, so the state is read here.
+meas tran reset_early find v(integ_reset) at=0.705u
+meas tran valid_early find v(dvalid) at=0.705u
+meas tran reset_static find v(integ_reset) at=9.99m
+meas tran valid_static find v(dvalid) at=9.99m
+meas tran dvalid_seen max v(dvalid) from=50n to=0.505u
 
 * SUPPLY CURRENT
 * Read 200 ns into sleep and again after 10 ms, once nodes left floating would have drifted.
