@@ -4,6 +4,6 @@ GMID_TABLES := $(foreach device,nmos pmos,$(foreach corner,tt ss_cold ff_hot,$(B
 all: gmid
 gmid: $(BUILD)/gmid/.done
 
-$(BUILD)/gmid/.done: tools/gmid.py
+$(BUILD)/gmid/.done: tools/gmid.py | $(BUILD)/.deps
 	$(PYTHON) tools/gmid.py build
 	touch $@

@@ -13,7 +13,7 @@ $(SEQ_BUILD)/linsd_seq.vvp: rtl/linsd_seq_cosim.sv $(SEQ_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s linsd_seq_cosim -o $@ $^
 
-$(SEQ_BUILD)/linsd_seq_cells.spice: $(SEQ_RTL) tools/seq_cells.py tools/seq_cells.tcl
+$(SEQ_BUILD)/linsd_seq_cells.spice: $(SEQ_RTL) tools/seq_cells.py tools/seq_cells.tcl | $(BUILD)/.deps
 	@mkdir -p $(@D)
 	$(PYTHON) tools/seq_cells.py --rtl $(SEQ_RTL) --out $@
 
