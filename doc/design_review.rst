@@ -63,7 +63,8 @@ No limit was eased for any of them.
      - No CPU budget; a fault on the function row would rerun the long sine bench at three corners.
      - moderate
      - CPU times recorded in the README, ``minutes`` set on long benches, only needed nodes
-       saved, the planted fault aimed at the sequencer's short bench.
+       saved, the planted faults aimed at short benches, the three sine runs first in the
+       configuration.
      - README, CPU budget
    * - 9
      - The latch resets on the edge on which the flip-flop samples it, a race at ff_hot.
@@ -76,8 +77,8 @@ No limit was eased for any of them.
      - serious
      - Every gate in a current path is pulled to its off rail in power-down. ``powerdown`` reads the
        current 200 ns into sleep and again after 10 ms, and ``idd_ua`` is the larger.
-     - ``powerdown``, row ``powerdown_current`` (open: the 10 ms of sleep does not finish within
-       the bench's 60 minutes yet, and a shorter run read 2.14 uA of leakage)
+     - ``powerdown``, row ``powerdown_current`` (open: the bench now finishes in minutes and reads
+       2.24 uA of leakage at ff_hot)
    * - 11
      - The direct path tapped from the DAC's 0.8 V switched node with the weight k0 is twice as
        strong as intended, since the coefficients are in units of the 0.4 V full scale.
@@ -86,5 +87,8 @@ No limit was eased for any of them.
        once built, takes the three weights from a block simulation.
      - bench ``sum``, row ``sum_direct_weight``; model (not built yet, listed as pending)
 
-Checked and not a fault: reset-mode stability, the sequencer's leakage, the residue of the
-256-bit triangular mean, and the power, noise and DC-mean budgets after cases 1 and 4.
+The plan's review also worked through reset-mode stability, the sequencer's leakage, the residue of
+the 256-bit triangular mean, and the power, noise and DC-mean budgets after cases 1 and 4, by hand
+calculation, and found no fault there. Reset-mode stability was judged from the loop gain alone,
+and the review of the first transistor circuit found reset locking the integrators' common mode
+near VSS. That case and the others of that review are open and listed in ``signoff/pending``.

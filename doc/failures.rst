@@ -24,8 +24,13 @@ Quantizer output edges of unequal delay
    quantizer itself rather than a kit buffer, the DAC reads 2077 ppm at tt and 3655 ppm at
    ss_cold on the 1010 against 1100 patterns, because Q rises 67 ps (tt) to 92 ps (ss_cold)
    sooner than it falls after the falling clock edge. The slave's transmission gate opens its
-   NMOS with CKB one inverter before its PMOS with CK. Not fixed yet: the planned fix gives the
-   gate clock phases of matched delay and adds the quantizer-driven DAC bench to the project.
+   NMOS with CKB one inverter before its PMOS with CK. A second flip-flop of the same devices
+   now samples the latch's other output, so Q and QB each rise through one path and fall through
+   the other after the same clock edge. The DAC's P leg takes Q and its N leg QB, and each
+   decision moves one leg up and the other down. Driven by the quantizer, the DAC then reads
+   58 ppm at tt and 55 ppm at ss_cold (``runs/function_typical/attempt3.txt``), and the
+   modulator 69.6 dB at tt with the second harmonic at -80 dBc
+   (``runs/function_typical/attempt4.txt``).
 
 Power-down leakage at ff_hot
    A block-by-block hand run in power-down at ff_hot (schematic, 200 ns after EN low, not a
@@ -82,16 +87,26 @@ Simulator
 Power-down bench too slow
    The power-down bench converts for 0.5 us with the kit-cell sequencer (about 700 more
    transistors) and then sleeps for 10 ms. In the sign-off run it had not finished after 60
-   minutes, and a scratch run with 1 ms of sleep had not finished after 16 minutes, so the sleep
-   itself takes small steps, most likely on nodes that drift slowly on leakage. Not fixed yet.
+   minutes. The cause was its clock: a running pulse source, gated to zero by a behavioural
+   source, still placed a breakpoint at each of its 640,000 edges. The pulse source now ends by
+   itself after 33 cycles, and the sleep runs on steps of up to 20 us. A run at ff_hot takes
+   3.5 minutes.
+
+Power-down bench read nothing
+   Once the bench finished, two of its measures failed. The 20 ns window 200 ns into sleep held
+   no timepoint, since the steps had grown past it, so a source with corners at the window's ends
+   now places breakpoints there. The sleep-state checks were dot-measures, whose results the
+   control code cannot see, so they moved into the control section.
 
 Modulator runs three times too slow
    ngspice drops trtol to 1 when XSPICE devices are present (the cosimulated sequencer), and
    a step of 0.1 ns in ``.tran`` is also its largest step. 4 us of the modulator had not
    finished after 15 minutes. The benches now step at 1 ns, which bounds only the step between
-   clock edges, and ``xtrtol=7`` restores the usual truncation tolerance. The edges still take
-   about 80 points a cycle at some 6 iterations each, and one 2,110-cycle sine run takes about
-   40 CPU-minutes.
+   clock edges. ``xtrtol=7`` restored the usual truncation tolerance and cut a sine run to about
+   40 CPU-minutes, but it was later found to stop long runs and to misjudge the latch (below),
+   so trtol stays at 1. A cycle then takes about 210 timepoints at 3.6 iterations each, 88 % of
+   the time in loading the PSP models, and one 2,144-cycle sine run about 70 CPU-minutes
+   (``runs/cpu_time.txt``).
 
 Looser tolerances and the trapezoidal rule
    Trapezoidal integration ran the sine bench in 9 minutes but stopped on a too-small timestep
@@ -108,18 +123,18 @@ DAC bench stopped at an edge
    Gear at reltol = 1e-3 with a 10 ps largest step stopped on a too-small timestep at an edge
    of the DAC bench; with a 50 ps largest step it runs.
 
-Too-small timestep at ss_cold
-   At ss_cold the sine bench stopped 6 ns after EN rose and the DC bench at 2.37 us, and neither
-   reltol = 1e-4, reltol = 5e-4 nor 50 iterations a timepoint moved the stop. 10 aF from every
-   node to ground (``cshunt``) let both run past it, with 1 TOhm (``rshunt``) for the nodes that
-   the operating point had found singular. Both are far below the wiring loads and the leakage.
-
-Too-small timestep at the bench's IBIAS reference
-   With the shunts in place, the sine bench at ss_cold still stopped at 3.35 us, at the gate of
-   the bench's IBIAS mirror (``ibref``), fed by an ideal 10 uA source. A change of the
-   quantizer moved the stop to 55 ns at tt. 1 pF from that gate to its supply let both run past
-   the first 0.3 us (a scratch run on the third attempt's circuit). Not in this landing: the
-   capacitor goes into ``benches/include/supplies.sp`` with the next attempt.
+Too-small timesteps from trtol 7
+   At ss_cold the sine bench stopped 6 ns after EN rose and the DC bench at 2.37 us. 10 aF and
+   1 TOhm from every node to ground (``cshunt``, ``rshunt``) moved the stops, and the sine bench
+   then stopped at 3.35 us on the bench's IBIAS reference gate (``ibref``), and at 55 ns at tt
+   after a change of the quantizer. We first took the named nodes for the cause. They are not:
+   ngspice names the first free node of its list, which moves when the deck's lines move.
+   Scratch runs at tt and ss_cold traced the stops to the step control through the latch's
+   regeneration under ``xtrtol=7``, which also decided the latch wrongly from inputs of about a
+   millivolt. With trtol 1 and no shunts every sine run of the landing reached the end of its
+   record. On a 2 us run at tt, trtol 1 and reltol 1e-4 gave the same 126 decisions, while
+   trtol 3 changed 8 of them (``runs/tolerances.txt``). The shunts and the planned 1 pF on
+   ``ibref`` are gone.
 
 Time reversal in the cosimulated sequencer
    At the sequencer's output edges ngspice rejected a step after Icarus had moved on, and the
