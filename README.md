@@ -19,19 +19,19 @@ BIAS (IBIAS) feeds INTEG1, INTEG2 and QUANT     SEQ (CLK, EN, RSTCNT) -> bias_en
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) in the sign-off run of commit
-687e9b1 in a clean clone (`.ci/run`), except where a row says otherwise. Worst means the worst
+8e976bf in a clean clone (`.ci/run`, 88 minutes on 8 cores, SIGNOFF OPEN). Worst means the worst
 corner or sample. Rows marked open stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical, SNDR on transistors | at least 66 dB | 58.0 dB | tt | open: second harmonic |
-| function, SNDR on transistors | at least 66 dB | 58.0 dB at tt, 59.6 dB at ff_hot; ss_cold stopped on a too-small timestep | every corner | open |
-| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.38 %FS | ff_hot | met |
-| dc_mean_mismatch, 5 fixed seeds | at most 1.5 %FS | 0.53 %FS | tt, seed 3 | met |
-| wake_up, EN to DVALID | at most 2.0 us | 1.93 us (RSTCNT 120) | every corner | met |
+| function_typical, SNDR on transistors | at least 66 dB | 69.6 dB | tt | met |
+| function, SNDR on transistors | at least 66 dB | 62.4 dB (tt 69.6, ff_hot 66.5) | ss_cold | open |
+| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.32 %FS | ff_hot | met |
+| dc_mean_mismatch, 5 fixed seeds | at most 1.5 %FS | 0.41 %FS | tt, sample 3 | met |
+| wake_up, EN to DVALID | at most 2.0 us | 1.93 us (RSTCNT 120) | ss_cold | met |
 | wake_up_stretch | at most 1.0 us | 1.93 us at RSTCNT 120; 0.81 us at the default 48 in sequencer_tb (RTL, Icarus) | every corner | stretch, unmet |
-| power | at most 1.6 mW | 0.708 mW | tt | met |
-| powerdown_current | at most 2 uA | no figure: the bench's 10 ms of sleep did not finish in 60 minutes; 2.14 uA 200 ns into sleep in a 1.5 us scratch run of an earlier version | ff_hot | open |
+| power | at most 1.6 mW | 0.710 mW | tt | met |
+| powerdown_current | at most 2 uA | 2.24 uA, 200 ns into sleep (2.22 uA after 10 ms) | ff_hot | open |
 | input_noise, .noise estimate | at most 40 uVrms | 30.6 uVrms | ff_hot | met |
 | integ1_pm_dm / integ1_pm_cm | at least 45 deg | 49.8 / 95.9 deg | ff_hot | met |
 | integ2_pm_dm / integ2_pm_cm | at least 45 deg | 51.4 / 98.3 deg | ff_hot | met |
@@ -41,23 +41,28 @@ corner or sample. Rows marked open stand in `signoff/pending` with their reasons
 | sequencer_route, _setup, _hold | 0, 0 ns, 0 ns | no figure | flow | open: the flow is not built |
 | sum_time_constant (own) | at most 1 ns | 0.23 ns | ff_hot | met |
 | sum_direct_weight (own), k0/2 against c1/a1 | 0.9 to 1.1 | 1.010 | ss_cold | met |
-| dac_symmetry (own), 1010 against 1100 | at most 300 ppm | 52 ppm | tt | met |
+| dac_symmetry (own), 1010 against 1100 | at most 300 ppm | 73 ppm | tt | met |
 | quantizer_decisions (own) | 0 errors | 0 | every corner | met |
-| quantizer_hold (own), latch hold past sampling | at least 0 ps | 615 ps | ff_hot | met |
+| quantizer_hold (own), latch hold past sampling | at least 0 ps | 612 ps | ff_hot | met |
 
-The modulator converts: at tt its bitstream follows the -6 dBFS sine, and in the earlier sign-off
-run of commit 6582f29 the in-band bins that hold no harmonic give an SNR of 72 dB, near the ideal loop's 70 dB. The second harmonic at -58.4 dBc keeps the SNDR
-under the limit. Its cause is traced to the quantizer's output, whose rising edge comes 67 ps (tt)
-to 92 ps (ss_cold) before its falling edge and lengthens every high pulse of the DAC
-(`runs/function_typical/attempt2.txt`, `doc/failures.rst`). A second flip-flop for QB, with
-each DAC leg on one of the two outputs, brought the second harmonic to -81 dBc at tt in runs
-that ngspice stopped before the end of the record (`runs/function_typical/attempt3.txt`). That
-change waits for the too-small timesteps of the long runs to be understood.
+Both planted faults were caught in the same run: sleep entry waiting for a clock edge by
+sequencer_bench (16 errors), and a doubled direct-path weight by sum_direct_weight (2.01).
+
+The modulator converts at every corner and meets the SNDR limit at tt and ff_hot. The quantizer
+has two matched flip-flops, one for each latch output, and each DAC leg takes one of them. An
+earlier single flip-flop gave Q a rising edge 67 ps (tt) to 92 ps (ss_cold) ahead of its falling
+edge, which lengthened every high DAC pulse and put the second harmonic at -58.4 dBc. In the same
+tt record the second harmonic is now at -88 dBc and the third at -76 dBc
+(`runs/function_typical/attempt4.txt`, read from the bitstreams of `signoff sim` runs that gave
+the same figures as the sign-off run). At ss_cold the in-band bins that hold no harmonic give an
+SNR of 66.6 dB and the third harmonic is at -67.9 dBc, so `function` stays open there. The loop's
+SQNR at the small-RC end and the second integrator's swing are the causes that the next work
+addresses.
 
 ![Spectrum of the bitstream at tt](doc/img/sine_tt.png)
 
 The spectrum comes from the tt bitstream of the row function_typical in the sign-off run of commit
-6582f29 (schematic, 58.1 dB), plotted by `tools/plot_spectrum.py`.
+8e976bf (schematic, 69.6 dB), plotted by `tools/plot_spectrum.py`.
 
 ## Blocks
 
@@ -66,8 +71,8 @@ The spectrum comes from the tt bitstream of the row function_typical in the sign
 | linsd_integ1 | `spice/linsd_integ1.spice` | Rin 19 kOhm, C1 1.5625 pF as the outer Miller capacitor, NMOS-input two-stage OTA, Cc 0.45 pF, shared Rc 450 Ohm, CMFB, reset switches |
 | linsd_integ2 | `spice/linsd_integ2.spice` | the same structure with R2 40 kOhm and C2 0.78 pF |
 | linsd_sum | `spice/linsd_sum.spice` | rppd sum of 12, 14 and 96 kOhm for c1/a1, c2/(a1 a2) and k0/2 |
-| linsd_quant | `spice/linsd_quant.spice` | preamplifier, StrongARM latch with a delayed reset, flip-flop on the falling edge |
-| linsd_dac | `spice/linsd_dac.spice` | NRZ legs to VREFP and VREFN with 40 kOhm including the switch, direct-path tap, both legs open in power-down |
+| linsd_quant | `spice/linsd_quant.spice` | preamplifier, StrongARM latch with a delayed reset, two matched flip-flops on the falling edge for Q and QB |
+| linsd_dac | `spice/linsd_dac.spice` | NRZ legs to VREFP and VREFN with 40 kOhm including the switch, the P leg on Q and the N leg on QB, direct-path tap, both legs open in power-down |
 | linsd_bias | `spice/linsd_bias.spice` | mirrors from IBIAS, gate clamp, IBIAS input opened in power-down |
 | linsd_seq | `rtl/linsd_seq.sv` | wake-up sequencer, run with the transistors through d_cosim and kit buffers |
 | linsd_top | `spice/linsd_top.spice` | wires the blocks for the benches, and is not a sign-off cell |
@@ -101,7 +106,7 @@ is kept for the nulling resistors.
 
 The project needs the sign-off command `signoff` of this machine, ngspice 45 with d_cosim, Icarus
 Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`, and the Python packages in
-`requirements.txt`. `signoff run signoff/linsd.toml` signs the design off. Only a last line of
+`requirements.txt`, which `make` installs. `signoff run signoff/linsd.toml` signs the design off. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
@@ -112,21 +117,31 @@ make sine     # the modulator converting a -6 dBFS sine at typical; spectrum in 
 make test     # the tests
 ```
 
+`make sine` runs for about 70 minutes on one core. It draws the spectrum even when the SNDR misses
+its limit, and then exits non-zero.
+
 `.ci/run` builds everything, runs `make test`, then `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`.
 
 ## CPU budget
 
-The plan estimated 10 to 20 CPU-minutes for one modulator_sine run. Measured with one ngspice
-thread on this machine (`runs/cpu_time.txt`, schematic, tt), with three other simulations running:
+Measured with one ngspice thread on this machine (`runs/cpu_time.txt`, schematic), with four to
+nine simulations running at a time on 8 cores:
 
 | Bench | Simulated | CPU time |
 |---|---|---|
-| modulator_sine | 2,110 cycles, 33.5 us | 2459 s (41 min) |
-| modulator_dc | two wake-ups, 11.8 us | 872 s (15 min) |
+| modulator_sine, tt | 2,144 cycles, 33.5 us | 4243 s (71 min) |
+| modulator_sine, ss_cold | 2,144 cycles, 33.5 us | 4397 s (73 min) |
+| modulator_dc, tt | two wake-ups, 11.8 us | 1284 s (21 min) |
+| powerdown, ff_hot | 0.5 us of conversion, 10 ms of sleep | 207 s |
 
-A run costs about 80 timepoints a clock cycle at some 6 Newton iterations each, almost all of it in
-the PSP model's evaluation. The whole sign-off runs modulator_sine at three corners and
-modulator_dc at three corners and five mismatch samples, which on 8 cores took 4400 s (73 minutes) of the 78-minute `.ci/run`
-of commit 687e9b1; the power-down bench ran into its 60-minute limit there. `minutes` is 100 for modulator_sine, 60 for modulator_dc and
-powerdown.
+A clock cycle costs about 210 timepoints at 3.6 Newton iterations each, and 88 % of the time goes
+into the PSP model's evaluation (`runs/tolerances.txt`). The step control that the latch needs
+(trtol 1) costs about 1.7 times the earlier trtol 7. The whole sign-off runs modulator_sine at
+three corners and modulator_dc at three corners and five mismatch samples at tt. With one run a
+core, signoff started the eight DC runs first and queued the sine runs behind them, which by
+the CPU times above would have taken the whole run to about 105 minutes, so `.ci/run` lets fourteen runs share the 8 cores
+and the sine runs start at once. The sign-off run
+of commit 8e976bf then took 5146 s for its benches and 35 s for its faults, and the whole
+`.ci/run` 88 minutes with 427 CPU-minutes of user time. `minutes` is 100 for modulator_sine and
+60 for modulator_dc.
