@@ -63,8 +63,8 @@ No limit was eased for any of them.
      - No CPU budget; a fault on the function row would rerun the long sine bench at three corners.
      - moderate
      - CPU times recorded in the README, ``minutes`` set on long benches, only needed nodes
-       saved, the planted faults aimed at short benches, the three sine runs first in the
-       configuration.
+       saved, the planted faults aimed at short benches, the three sine runs started with the DC
+       runs by ``.ci/run``.
      - README, CPU budget
    * - 9
      - The latch resets on the edge on which the flip-flop samples it, a race at ff_hot.
