@@ -29,7 +29,7 @@ Quantizer output edges of unequal delay
    the other after the same clock edge. The DAC's P leg takes Q and its N leg QB, and each
    decision moves one leg up and the other down. Driven by the quantizer, the DAC then reads
    58 ppm at tt and 55 ppm at ss_cold (``runs/function_typical/attempt3.txt``), and the
-   modulator 69.6 dB at tt with the second harmonic at -80 dBc
+   modulator 69.6 dB at tt with the second harmonic at -88 dBc
    (``runs/function_typical/attempt4.txt``).
 
 Power-down leakage at ff_hot
@@ -129,9 +129,9 @@ Too-small timesteps from trtol 7
    then stopped at 3.35 us on the bench's IBIAS reference gate (``ibref``), and at 55 ns at tt
    after a change of the quantizer. We first took the named nodes for the cause. They are not:
    ngspice names the first free node of its list, which moves when the deck's lines move.
-   Scratch runs at tt and ss_cold traced the stops to the step control through the latch's
-   regeneration under ``xtrtol=7``, which also decided the latch wrongly from inputs of about a
-   millivolt. With trtol 1 and no shunts every sine run of the landing reached the end of its
+   Scratch runs at tt and ss_cold, made outside the project's records, traced the stops to the
+   step control through the latch's regeneration under ``xtrtol=7``, which also decided the latch
+   wrongly from inputs of about a millivolt. With trtol 1 and no shunts every sine run of the landing reached the end of its
    record. On a 2 us run at tt, trtol 1 and reltol 1e-4 gave the same 126 decisions, while
    trtol 3 changed 8 of them (``runs/tolerances.txt``). The shunts and the planned 1 pF on
    ``ibref`` are gone.
@@ -141,3 +141,9 @@ Time reversal in the cosimulated sequencer
    Icarus shim reported a step back of about 5 ps as an error, which voids the run. The shim
    reports only steps back of more than one tick, so the cosimulation wrapper now runs at a
    10 ps tick, which is fine enough for a 64 MHz sequencer.
+
+Sine runs queued behind the DC runs
+   The first whole sign-off with trtol 1 started the eight DC runs on the eight cores and queued
+   the three 70-minute sine runs behind them, so the whole run would have taken about 105
+   minutes by the measured CPU times. It was stopped after 6 minutes. ``.ci/run`` now lets
+   fourteen runs share the cores, and the sign-off of commit 8e976bf took 88 minutes.

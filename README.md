@@ -51,7 +51,8 @@ sequencer_bench (16 errors), and a doubled direct-path weight by sum_direct_weig
 The modulator converts at every corner and meets the SNDR limit at tt and ff_hot. The quantizer
 has two matched flip-flops, one for each latch output, and each DAC leg takes one of them. An
 earlier single flip-flop gave Q a rising edge 67 ps (tt) to 92 ps (ss_cold) ahead of its falling
-edge, which lengthened every high DAC pulse and put the second harmonic at -58.4 dBc. In the same
+edge, which lengthened every high DAC pulse and put the second harmonic at -58.4 dBc in the
+sign-off run of commit 6582f29 (`runs/function_typical/attempt2.txt`). In the
 tt record the second harmonic is now at -88 dBc and the third at -76 dBc
 (`runs/function_typical/attempt4.txt`, read from the bitstreams of `signoff sim` runs that gave
 the same figures as the sign-off run). At ss_cold the in-band bins that hold no harmonic give an
