@@ -11,7 +11,7 @@ XMRIN RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 XMPB IB IB VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 10 uA from linsd_bias, gm/ID 9, L = 2u for the flicker noise of the loads
 XMPN NB IB VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 10 uA into the nmos reference
 XMNB NB NB VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 5 uA a 2u finger, gm/ID 14 at tt
-XMT TAIL NB VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 43 uA, Vds near 0.2 V at ss_cold
+XMT TAIL NB TAILS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 43 uA, Vds near 0.2 V at ss_cold
 
 * INPUT PAIR
 XM1 AP VGP TAIL VSS sg13_lv_nmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; gm/ID 21 at 21 uA, gm1 0.46 mS, 90 um2 for flicker noise
@@ -26,15 +26,15 @@ XML2N AN VCTRL VDD VDD sg13_lv_pmos w=18u l=2u ng=3 as=4.32p ad=4.32p ps=25.44u 
 * OUTPUT STAGE
 XMOP VOUTP AP VDD VDD sg13_lv_pmos w=60u l=0.25u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; gm2 1.6 mS at 110 uA, gm/ID 14.5, sets the loop margin
 XMON VOUTN AN VDD VDD sg13_lv_pmos w=60u l=0.25u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; gm2 1.6 mS at 110 uA
-XMSP VOUTP NB VSS VSS sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u ; 110 uA class A, 3 times the 33 uA into the load at 0.3 V
-XMSN VOUTN NB VSS VSS sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u ; 110 uA class A
+XMSP VOUTP NB SINKP VSS sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u ; 110 uA class A, 3 times the 33 uA into the load at 0.3 V
+XMSN VOUTN NB SINKN VSS sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u ; 110 uA class A
 
 * COMMON-MODE FEEDBACK
 XRSP VFBP VCMS VSS rppd w=0.5u l=78.5u ; 40 kOhm sense, light against the 9.2 kOhm load
 XRSN VFBN VCMS VSS rppd w=0.5u l=78.5u ; 40 kOhm sense
 XMC1 VCTRL VCMS CTAIL VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 16 at 5 uA, nmos for the 0.6 V common mode
 XMC2 VDUM VCM CTAIL VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to XMC1
-XMCT CTAIL NB VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 10 uA
+XMCT CTAIL NB CTAILS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 10 uA
 XMC3 VCTRL VCTRL VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; diode, 5 uA mirrored 3 times into XML2P and XML2N
 XMC4 VDUM VDUM VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; balances XMC3
 
@@ -51,10 +51,14 @@ XRIP VINP VGP VSS rppd w=0.5u l=37.14u ; Rin 19 kOhm
 XRIN VINN VGN VSS rppd w=0.5u l=37.14u ; Rin
 
 * RESET SWITCHES
-XMRNP VGP RST XN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 2 kOhm with XMRPP at 0.6 V
-XMRPP VGP RSTB XN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRNN VGN RST XP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRPN VGN RSTB XP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Reset shorts the integrator differentially, virtual grounds together and feedback nodes together.
+* Both C1 then hold the same charge and the input common mode stays with the resistors at VCM.
+* A short from each virtual ground to its own feedback node ties the input common mode to the
+* output's and can lock both near VSS.
+XMRG VGP RST VGN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 7 kOhm with XMRGP at 0.6 V and ss_cold
+XMRGP VGP RSTB VGN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMRX XP RST XN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRXP XP RSTB XN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * POWER-DOWN CLAMPS
 XMKB IB EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -63,6 +67,14 @@ XMKC VCTRL EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMKD VDUM EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKP AP EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKM AN EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* POWER-DOWN CUT-OFFS
+* An NMOS with its gate at VSS still leaks at ff_hot, so each sink and tail has a second device in
+* series that EN turns off.
+XMXT TAILS EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 5 mV at 43 uA, ss_cold
+XMXSP SINKP EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 7 mV at 110 uA, ss_cold
+XMXSN SINKN EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMXC CTAILS EN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE LOADS
 XWGP VGP VSS cparasitic c=15f

@@ -3,6 +3,7 @@
 .include linsd_integ1.spice
 .include linsd_integ2.spice
 .include linsd_sum.spice
+.include linsd_reson.spice
 .include linsd_quant.spice
 .include linsd_dac.spice
 .include linsd_seq_cosim.spice
@@ -20,10 +21,15 @@ xbias IBIAS BIAS_EN IB1 IB2 IBQ VDD VSS linsd_bias
 xint1 VINP VINN VGP VGN X1P X1N X1P X1N VCM INTEG_RESET BIAS_EN IB1 VDD VSS linsd_integ1
 xint2 X1P X1N X2P X2N X2P X2N VCM INTEG_RESET BIAS_EN IB2 VDD VSS linsd_integ2
 xsum X1P X1N X2P X2N TAPP TAPN SP SN VSS linsd_sum
+xreson X2P X2N VGP VGN VSS linsd_reson
 xquant SP SN CLKQ BIAS_EN IBQ Q QB VDD VSS linsd_quant
-xdac Q QB BIAS_EN VREFP VREFN VGP VGN TAPP TAPN VDD VSS linsd_dac
+xdac Q QB DAC_EN VREFP VREFN VGP VGN TAPP TAPN VDD VSS linsd_dac
 
-* CLOCK AND OUTPUT BUFFERS
-xclkbuf CLKQ CLK VDD VSS sg13g2_buf_4
+* GATES AND BUFFERS
+* The quantizer's clock stops with BIAS_EN, so in sleep only the sequencer sees CLK.
+* The DAC legs stay open while the integrators are in reset, so no feedback current flows
+* into the shorted virtual grounds.
+xclkgate CLKQ CLK BIAS_EN VDD VSS sg13g2_and2_2
+xdacgate DAC_EN INTEG_RESET BIAS_EN VDD VSS sg13g2_nor2b_1
 xdoutbuf DOUT Q VDD VSS sg13g2_buf_2
 .ends linsd_core
