@@ -3,6 +3,7 @@ linsd input-referred noise, loop held in one DAC state
 .include ../spice/linsd_integ1.spice
 .include ../spice/linsd_integ2.spice
 .include ../spice/linsd_sum.spice
+.include ../spice/linsd_reson.spice
 .include ../spice/linsd_quant.spice
 .include ../spice/linsd_dac.spice
 .include include/supplies.sp
@@ -19,26 +20,26 @@ einp vinp_src vcm vdiff 0 0.5
 einn vinn_src vcm vdiff 0 -0.5
 
 * CONTROLS
-* The second integrator is held in reset: it then loads the first with its input resistor into a virtual ground.
 ven en 0 {vdd}
-vrst1 rst1 0 0
-vrst2 rst2 0 {vdd}
+vrst rst 0 0
 vq q 0 {vdd}
 vqb qb 0 0
 vclk clk 0 0
 
 xbias ibias en ib1 ib2 ibq vdd 0 linsd_bias
-xint1 vinp vinn vgp vgn x1p x1n x1p x1n vcm rst1 en ib1 vdd 0 linsd_integ1
-xint2 x1p x1n x2p x2n x2p x2n vcm rst2 en ib2 vdd 0 linsd_integ2
+xint1 vinp vinn vgp vgn x1p x1n x1p x1n vcm rst en ib1 vdd 0 linsd_integ1
+xint2 x1p x1n x2p x2n x2p x2n vcm rst en ib2 vdd 0 linsd_integ2
 xsum x1p x1n x2p x2n tapp tapn sp sn 0 linsd_sum
+xreson x2p x2n vgp vgn 0 linsd_reson
 xquant sp sn clk en ibq qo qbo vdd 0 linsd_quant
 xdac q qb en vrefp vrefn vgp vgn tapp tapn vdd 0 linsd_dac
 cqo qo 0 25f
 cqbo qbo 0 25f
 
 * DC PATH
-* A noiseless 1 MOhm across each integration capacitor holds the operating point. Its corner near
-* 100 kHz shapes signal and noise alike, so the input-referred density is unchanged.
+* A noiseless 1 MOhm across the first integration capacitor holds the operating point. Its corner
+* near 100 kHz shapes signal and noise alike, so the input-referred density is unchanged. The
+* second integrator stays live: the resonator's feedback through the first sets its DC level.
 rdcp x1n vgp 1meg noisy=0
 rdcn x1p vgn 1meg noisy=0
 

@@ -18,7 +18,9 @@ vinn0 vinn_src vcm 0
 * leave every node where a real burst would. The source itself ends, so the 10 ms of sleep runs
 * on long steps with no clock breakpoints.
 vclk clk_src 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period} 33)
-xclkin clk clk_src vdd 0 sg13g2_buf_4
+* The bench's clock buffer has its own supply, so only the IP's current is read.
+vclkvdd clkvdd 0 {vdd}
+xclkin clk clk_src clkvdd 0 sg13g2_buf_4
 ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vdd} {tsleep} {vdd} {tsleep+100p} 0)
 
 * READ WINDOW
@@ -94,5 +96,15 @@ print sleep_state_errors
 if sleep_state_errors > 0
   echo "Error: the sequencer is not in its sleep state when idd_ua is read, or never converted"
 end
+
+* SLEEP WITH CLK RUNNING
+* A datasheet figure with no limit: the hub keeps the clock running through the sleep.
+let vsupply = @vvdd[dc]
+alter @vclk[pulse] = [ 0 $&vsupply 7.8125n 100p 100p 7.7125n 15.625n 0 ]
+tran 1n 1.5u
+let idd = abs(i(vvdd)) + abs(i(vvcm)) + abs(i(vvrefp)) + abs(i(vvrefn)) + abs(i(vvibias))
+meas tran idd_clk_a avg idd from=1.0u to=1.5u
+let idd_clk_ua = idd_clk_a*1e6
+print idd_clk_ua
 .endc
 .end

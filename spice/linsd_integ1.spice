@@ -51,12 +51,16 @@ XRIP VINP VGP VSS rppd w=0.5u l=37.14u ; Rin 19 kOhm
 XRIN VINN VGN VSS rppd w=0.5u l=37.14u ; Rin
 
 * RESET SWITCHES
-* Reset shorts the integrator differentially, virtual grounds together and feedback nodes together.
-* Both C1 then hold the same charge and the input common mode stays with the resistors at VCM.
-* A short from each virtual ground to its own feedback node ties the input common mode to the
-* output's and can lock both near VSS.
+* Reset shorts the integrator differentially: virtual grounds together, first-stage outputs together
+* and feedback nodes together. Both C1 then hold the same charge and the input common mode stays
+* with the resistors at VCM. A short from each virtual ground to its own feedback node ties the
+* input common mode to the output's and can lock both near VSS. The input current still drops
+* across the virtual-ground switch, and the first-stage short keeps that from steering one output
+* device fully on, so the CMFB keeps the output common mode in reset.
 XMRG VGP RST VGN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 7 kOhm with XMRGP at 0.6 V and ss_cold
 XMRGP VGP RSTB VGN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMRA AP RST AN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRAP AP RSTB AN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMRX XP RST XN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRXP XP RSTB XN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 

@@ -54,6 +54,8 @@ XRIN VINN VGN VSS rppd w=0.5u l=112.3u ; R2
 * As in linsd_integ1, reset shorts the integrator differentially so that its common mode stays at VCM.
 XMRG VGP RST VGN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 7 kOhm with XMRGP at 0.6 V and ss_cold
 XMRGP VGP RSTB VGN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMRA AP RST AN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRAP AP RSTB AN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMRX XP RST XN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRXP XP RSTB XN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
