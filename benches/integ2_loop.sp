@@ -2,6 +2,8 @@ linsd_integ2 differential and common-mode loop gain, Tian's double injection at 
 .include ../spice/linsd_bias.spice
 .include ../spice/linsd_integ1.spice
 .include ../spice/linsd_integ2.spice
+.include ../spice/linsd_sum.spice
+.include ../spice/linsd_reson.spice
 
 .param vdd=1.2 vcm=0.6 vrefp=1.0 vrefn=0.2
 
@@ -20,93 +22,105 @@ rbq vdd ibq 10k
 * SOURCE AND DAC LEGS
 rsp vcm inp 1k
 rsn vcm inn 1k
-xrdp gp vcm 0 rppd w=0.5u l=78.5u
-xrdn gn vcm 0 rppd w=0.5u l=78.5u
+* The DAC's leg resistors hang from its switched nodes, held at VCM through the switches' 235 Ohm
+* while integrating. The control code lifts them in reset, where the DAC's switches are open.
+xrdp gp tapp 0 rppd w=1u l=155.4u
+xrdn gn tapn 0 rppd w=1u l=155.4u
+rdtp tapp vcm 235
+rdtn tapn vcm 235
 
 * DRIVING STAGE
 xi1 inp inn gp gn x1p x1n x1p x1n vcm rst en ib1 vdd 0 linsd_integ1
-xs1p x1p vsum 0 rppd w=0.5u l=23.36u
-xs1n x1n vsum 0 rppd w=0.5u l=23.36u
-xs2p x2p vsum 0 rppd w=0.5u l=27.29u
-xs2n x2n vsum 0 rppd w=0.5u l=27.29u
-vsum vsum vcm 0
+* The sum's outputs are held at VCM, a heavier load than the quantizer's gates.
+xsum x1p x1n x2p x2n vcm vcm sp sn 0 linsd_sum
+vsp sp vcm 0
+vsn sn vcm 0
+xreson x2p x2n gp gn 0 linsd_reson
 xc1p x1p 0 cparasitic c=100f
 xc1n x1n 0 cparasitic c=100f
 xc2p x2p 0 cparasitic c=100f
 xc2n x2n 0 cparasitic c=100f
 
 * DEVICE UNDER TEST
-xi2 x1p x1n x2p x2n f2p f2n vcm rst en ib2 vdd1 0 linsd_integ2
+xi2 x1p x1n x2p x2n fbp fbn vcm rst en ib2 vdd1 0 linsd_integ2
 
 * LOOP PROBES
-vpp x2p f2p dc 0 ac 0
-vpn x2n f2n dc 0 ac 0
-iip 0 f2p dc 0 ac 0
-iin 0 f2n dc 0 ac 0
+vpp x2p fbp dc 0 ac 0
+vpn x2n fbn dc 0 ac 0
+iip 0 fbp dc 0 ac 0
+iin 0 fbn dc 0 ac 0
 
 .control
 set num_threads=1
+
+* INTEGRATE
 op
+let vsup = v(vdd)
+set supply = $&vsup
 let idd_ua = i(vdd1) * 1e6
 let vocm = (v(x2p) + v(x2n)) / 2
 print idd_ua vocm
+.include include/tian_loop.ctl
+let loop_gain = loop_dm
+.include include/loop_margin.ctl
+if loop_found
+  let pm_dm_deg = loop_pm_deg
+  let ugf_dm_mhz = loop_ugf / 1e6
+  print pm_dm_deg ugf_dm_mhz
+else
+  echo pm_dm_deg missing, the differential loop gain does not fall through 0 dB
+end
+let closed_peak_dm_db = loop_closed_peak_db
+print closed_peak_dm_db
+let tdm_peak_db = loop_peak_db
+print tdm_peak_db
+let loop_gain = loop_cm
+.include include/loop_margin.ctl
+if loop_found
+  let pm_cm_deg = loop_pm_deg
+  let ugf_cm_mhz = loop_ugf / 1e6
+  print pm_cm_deg ugf_cm_mhz
+else
+  echo pm_cm_deg missing, the common-mode loop gain does not fall through 0 dB
+end
+let closed_peak_cm_db = loop_closed_peak_db
+print closed_peak_cm_db
+let tcm_dc_db = db(loop_cm[0])
+print tcm_dc_db
 
-* DIFFERENTIAL LOOP
-alter @vpp[acmag]=1
-alter @vpn[acmag]=1
-alter @vpn[acphase]=180
-ac dec 40 10k 10g
-alter @vpp[acmag]=0
-alter @vpn[acmag]=0
-alter @iip[acmag]=1
-alter @iin[acmag]=1
-alter @iin[acphase]=180
-ac dec 40 10k 10g
+* RESET
+* The DAC's switches open in reset, so its legs are lifted from VCM.
+alter vrst dc = $supply
+alter rdtp = 1e12
+alter rdtn = 1e12
+op
+let reset_idd_ua = i(vdd1) * 1e6
+let reset_vocm = (v(x2p) + v(x2n)) / 2
+let reset_vgcm = (v(xi2.vgp) + v(xi2.vgn)) / 2
+let reset_cm_error_mv = abs(reset_vocm - v(vcm)) * 1000
+print reset_idd_ua reset_vocm reset_vgcm reset_cm_error_mv
+.include include/tian_loop.ctl
+let loop_gain = loop_cm
+.include include/loop_margin.ctl
+if loop_found
+  let reset_pm_cm_deg = loop_pm_deg
+  let reset_ugf_cm_mhz = loop_ugf / 1e6
+  print reset_pm_cm_deg reset_ugf_cm_mhz
+else
+  echo reset_pm_cm_deg missing, the common-mode loop gain does not fall through 0 dB
+end
+let reset_closed_peak_cm_db = loop_closed_peak_db
+print reset_closed_peak_cm_db
 
-* COMMON-MODE LOOP
-alter @iip[acmag]=0
-alter @iin[acmag]=0
-alter @iin[acphase]=0
-alter @vpp[acmag]=1
-alter @vpn[acmag]=1
-alter @vpn[acphase]=0
-ac dec 40 10k 10g
-alter @vpp[acmag]=0
-alter @vpn[acmag]=0
-alter @iip[acmag]=1
-alter @iin[acmag]=1
-ac dec 40 10k 10g
-
-* TIAN'S FORMULA
-* Half-circuit quantities per run: probe current from the OTA output into the feedback side, and the feedback-side voltage.
-let id1 = (ac1.i(vpp) - ac1.i(vpn)) / 2
-let vd1 = (ac1.v(f2p) - ac1.v(f2n)) / 2
-let id2 = (ac2.i(vpp) - ac2.i(vpn)) / 2
-let vd2 = (ac2.v(f2p) - ac2.v(f2n)) / 2
-let ic1 = (ac3.i(vpp) + ac3.i(vpn)) / 2
-let vc1 = (ac3.v(f2p) + ac3.v(f2n)) / 2
-let ic2 = (ac4.i(vpp) + ac4.i(vpn)) / 2
-let vc2 = (ac4.v(f2p) + ac4.v(f2n)) / 2
-let ddm = 2 * (id1 * vd2 - vd1 * id2) - vd1 - id2
-let dcm = 2 * (ic1 * vc2 - vc1 * ic2) - vc1 - ic2
-let tdm = 1 / (1 / ddm - 1)
-let tcm = 1 / (1 / dcm - 1)
-let tdm_db = db(tdm)
-let tcm_db = db(tcm)
-* Wrapped phase: the margin is the distance from -180 degrees at the last unity crossing.
-let tdm_ph = 180 / pi * ph(tdm)
-let tcm_ph = 180 / pi * ph(tcm)
-
-meas ac ugf_dm when tdm_db=0 fall=last
-meas ac ph_dm find tdm_ph at=ugf_dm
-meas ac ugf_cm when tcm_db=0 fall=last
-meas ac ph_cm find tcm_ph at=ugf_cm
-meas ac tdm_peak_db max tdm_db
-meas ac tcm_dc_db find tcm_db at=10k
-let pm_dm_deg = 180 - abs(ph_dm)
-let pm_cm_deg = 180 - abs(ph_cm)
-let ugf_dm_mhz = ugf_dm / 1e6
-let ugf_cm_mhz = ugf_cm / 1e6
-print pm_dm_deg pm_cm_deg ugf_dm_mhz ugf_cm_mhz tdm_peak_db tcm_dc_db
+* The differential loop is open in reset. Its peak gain is printed, and its margin where it crosses 0 dB.
+let loop_gain = loop_dm
+.include include/loop_margin.ctl
+let reset_tdm_peak_db = loop_peak_db
+print reset_tdm_peak_db
+if loop_found
+  let reset_pm_dm_deg = loop_pm_deg
+  let reset_closed_peak_dm_db = loop_closed_peak_db
+  print reset_pm_dm_deg reset_closed_peak_dm_db
+end
 .endc
 .end
