@@ -45,95 +45,37 @@ cqb qb 0 25f
 .control
 save v(clk) v(q) v(qb) v(vd) v(vdd) i(vq) v(xq.ck) v(xq.lp) v(xq.ln)
 tran 10p 962n
-let period = 15.625e-9
-let first = 200.3125e-9 + period/2
-let cycles = 48
-let vsup = v(vdd)[0]
-let vhalf = vsup/2
-let vtenth = vsup/10
-let latchlow = (v(xq.lp) + v(xq.ln) - abs(v(xq.lp) - v(xq.ln)))/2
-
-* PER CYCLE
-* A failed measure leaves its last value behind, so each one starts from -1 and is checked.
-let errors = 0
-let delay = 0
-let hold = 1
-let delay_lost = 0
-let hold_lost = 0
-let toggles = 0
-let n = 0
-while n < cycles
-  let rise = first + n*period
-  let sample = rise + period
-  let vin = -1
-  let qbefore = -1
-  let qafter = -1
-  let qbafter = -1
-  meas tran vin find v(vd) at=$&rise
-  meas tran qbefore find v(q) at=$&rise
-  meas tran qafter find v(q) at=$&sample
-  meas tran qbafter find v(qb) at=$&sample
-  if (vin gt 0) ne (qafter gt vhalf)
-    let errors = errors + 1
-  end
-  if (qafter gt vhalf) eq (qbafter gt vhalf)
-    let errors = errors + 1
-  end
-
-* delay, on cycles where Q changes
-  let fall = -1
-  meas tran fall when v(clk)=$&vhalf fall=1 td=$&rise
-  if (qbefore gt vhalf) ne (qafter gt vhalf)
-    let toggles = toggles + 1
-    let qcross = -1
-    let qbcross = -1
-    meas tran qcross when v(q)=$&vhalf cross=1 td=$&fall
-    meas tran qbcross when v(qb)=$&vhalf cross=1 td=$&fall
-    if (fall lt rise) or (qcross lt fall) or (qbcross lt fall) or (qcross gt sample) or (qbcross gt sample)
-      let delay_lost = delay_lost + 1
-    else
-      if qcross - fall gt delay
-        let delay = qcross - fall
-      end
-      if qbcross - fall gt delay
-        let delay = qbcross - fall
-      end
-    end
-  end
-
-* hold margin, from the flip-flop's sampling edge to the start of the latch reset
-* The master's NMOS gate still passes a low level until CK is near its threshold, so the edge is
-* taken at 10 % of supply rather than at half.
-  let sampled = -1
-  let released = -1
-  meas tran sampled when v(xq.ck)=$&vtenth fall=1 td=$&rise
-  meas tran released when latchlow=$&vtenth rise=1 td=$&rise
-  if (sampled lt rise) or (released lt rise) or (released gt sample)
-    let hold_lost = hold_lost + 1
-  else
-    if released - sampled lt hold
-      let hold = released - sampled
-    end
-  end
-  let n = n + 1
-end
+let quant_period = 15.625e-9
+let quant_first = 200.3125e-9 + quant_period/2
+let quant_cycles = 48
+let quant_supply = v(vdd)[0]
+let quant_clock = v(clk)
+let quant_q = v(q)
+let quant_qb = v(qb)
+let quant_input = v(vd)
+let quant_sample_clock = v(xq.ck)
+let quant_latch_p = v(xq.lp)
+let quant_latch_n = v(xq.ln)
+.include include/quantizer_timing.ctl
 
 * SUPPLY CURRENT
 let iavg = -1
-meas tran iavg avg i(vq) from=$&first to=$&sample
+let quant_last = quant_first + quant_cycles*quant_period
+meas tran iavg avg i(vq) from=$&quant_first to=$&quant_last
 
 * FIGURES
 * A figure whose measures failed is left out and named below.
 echo
+let errors = quant_errors
 print errors
-if (delay_lost eq 0) and (toggles gt 0)
-  let delay_ps = delay*1e12
+if (quant_delay_lost eq 0) and (quant_toggles gt 0)
+  let delay_ps = quant_delay*1e12
   print delay_ps
 else
   echo delay_ps missing
 end
-if hold_lost eq 0
-  let hold_margin_ps = hold*1e12
+if quant_hold_lost eq 0
+  let hold_margin_ps = quant_hold*1e12
   print hold_margin_ps
 else
   echo hold_margin_ps missing
