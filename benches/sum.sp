@@ -41,26 +41,22 @@ run
 let tapd = v(tapp) - v(tapn)
 let sumd = v(sp) - v(sn)
 
-* TIME CONSTANT
-* From the switched node's mid-swing to 63.2 % of the sum node's step.
-meas tran tap_before find tapd at=4n
-meas tran tap_after find tapd at=24n
-meas tran sum_before find sumd at=4n
-meas tran sum_after find sumd at=24n
-meas tran sum_x1 find sumd at=44n
-meas tran sum_x2 find sumd at=64n
-let tap_mid = (tap_before + tap_after)/2
-let sum_mark = sum_before + 0.632*(sum_after - sum_before)
-meas tran t_tap when tapd=$&tap_mid cross=1
-meas tran t_sum when sumd=$&sum_mark cross=1
-let tau_ns = (t_sum - t_tap)*1e9
-
-* WEIGHTS
-let weight_tap = (sum_after - sum_before)/(tap_after - tap_before)
-let weight_x1 = (sum_x1 - sum_after)/0.02
-let weight_x2 = (sum_x2 - sum_x1)/0.02
-let k0_weight_ratio = (weight_tap/weight_x1)/(0.35/2.8)
-let c2_weight_ratio = (weight_x2/weight_x1)/(2.4/2.8)
+* MEASUREMENT
+* Weights 2.8 : 3.43 : 0.35 for c1/a1, c2/(a1 a2) and k0/2, as drawn in linsd_sum.
+let sum_tap = tapd
+let sum_out = sumd
+let sum_before_at = 4n
+let sum_tap_at = 24n
+let sum_x1_at = 44n
+let sum_x2_at = 64n
+let sum_step = 2 * 10m
+let sum_k0_nominal = 0.35 / 2.8
+let sum_c2_nominal = 3.43 / 2.8
+.include include/sum_weights.ctl
+let tau_ns = sum_tau * 1e9
+let k0_weight_ratio = sum_k0_ratio
+let c2_weight_ratio = sum_c2_ratio
+let weight_x1 = sum_weight_x1
 print tau_ns
 print k0_weight_ratio
 print c2_weight_ratio
