@@ -1,0 +1,96 @@
+import pytest
+
+from spice_control import include, run_deck
+
+# Ideal stand-ins for the sources of include/supplies.sp, with their names and nodes.
+SUPPLIES = ["vvdd vdd 0 1.2", "vvcm vcm 0 0.6", "vvrefp vrefp 0 1.0", "vvrefn vrefn 0 0.2", "vvibias vibias 0 1.2"]
+
+
+# POWER-DOWN CURRENT
+
+def powerdown_deck(early_ua, static_ua, breakpoints=True):
+    """VDD draws early_ua until 1 ms and static_ua after it; VCM, VREFN (sinking) and IBIAS add 0.6 uA.
+
+    The run takes 1 us steps, so the early window gets its points from a PWL source's corners as in
+    the bench.
+    """
+    window = ["vwindow window 0 pwl(0 0 0.685u 0 0.695u 1 0.705u 0)"] if breakpoints else []
+    lines = ["power-down current, known windows"] + SUPPLIES + window + [
+        f"iload vdd 0 pwl(0 {early_ua}u 1m {early_ua}u 1.001m {static_ua}u)",
+        "icm vcm 0 0.2u", "irefn 0 vrefn 0.3u", "ibias vibias 0 0.1u",
+        ".control", "tran 1u 10m",
+        "let pd_early_from = 0.685u", "let pd_early_to = 0.705u",
+        "let pd_static_from = 9.9m", "let pd_static_to = 10m",
+        include("powerdown_current.ctl"),
+        "print pd_read pd_idd_early_ua pd_idd_static_ua pd_idd_ua",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("early_ua, static_ua", [(2.0, 1.0), (1.0, 2.0)])
+def test_powerdown_takes_the_larger_window_either_order(tmp_path, early_ua, static_ua):
+    figures, _ = run_deck(tmp_path, powerdown_deck(early_ua, static_ua))
+    assert figures["pd_idd_early_ua"] == pytest.approx(early_ua + 0.6, rel=1e-3)
+    assert figures["pd_idd_static_ua"] == pytest.approx(static_ua + 0.6, rel=1e-3)
+    assert figures["pd_idd_ua"] == pytest.approx(2.6, rel=1e-3)
+    assert figures["pd_read"] == 1
+
+
+def test_powerdown_window_without_points_is_not_read(tmp_path):
+    figures, _ = run_deck(tmp_path, powerdown_deck(2.0, 1.0, breakpoints=False))
+    assert figures["pd_read"] == 0
+
+
+# SUPPLY POWER
+
+def power_deck():
+    """1.2 mW from VDD, 80 uW in a resistor between the references, 60 uW from VCM and 12 uW at
+    the bias input, 1.352 mW in all. VDD also draws 1 mA up to 1.9 us, before the window."""
+    lines = ["supply power, known loads"] + SUPPLIES + [
+        "rdd vdd 0 1.2k", "rref vrefp vrefn 8k", "rcm vcm 0 6k", "ibias vibias 0 10u",
+        "iearly vdd 0 pwl(0 1m 1.9u 1m 1.901u 0)",
+        ".control", "tran 10n 10u",
+        "let power_from = 2u", "let power_to = 10u",
+        include("supply_power.ctl"),
+        "let power_mw = power_w * 1e3", "print power_mw",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_power_counts_each_source_with_its_sign(tmp_path):
+    # VREFN sinks the 0.1 mA that VREFP sends through the resistor, so it delivers -20 uW.
+    figures, _ = run_deck(tmp_path, power_deck())
+    assert figures["power_mw"] == pytest.approx(1.352, rel=1e-3)
+
+
+# DAC PULSE SYMMETRY
+
+def isi_deck(width_a, width_b):
+    """Two +-100 uA pulse trains of 20 ns period whose high parts last width_a and width_b."""
+    lines = ["dac pulse symmetry, known means",
+             f"va a 0 pulse(-100u 100u 5n 10p 10p {width_a} 20n)",
+             f"vb b 0 pulse(-100u 100u 5n 10p 10p {width_b} 20n)",
+             "ra a 0 1k", "rb b 0 1k",
+             ".control", "tran 10p 625n",
+             "let isi_a = v(a)", "let isi_b = v(b)", "let isi_from = 125n", "let isi_to = 625n",
+             include("dac_isi.ctl"),
+             "print isi_ppm",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mean_ua(width):
+    return -100 + 200 * (width + 10e-12) / 20e-9
+
+
+@pytest.mark.parametrize("width_a, width_b", [(9.99e-9, 10.04e-9), (10.04e-9, 9.99e-9)])
+def test_isi_is_the_mean_difference_either_order(tmp_path, width_a, width_b):
+    figures, _ = run_deck(tmp_path, isi_deck(width_a, width_b))
+    expected = abs(mean_ua(width_a) - mean_ua(width_b)) / 100 * 1e6
+    assert expected == pytest.approx(5000)
+    assert figures["isi_ppm"] == pytest.approx(expected, rel=0.01)
+
+
+def test_isi_of_equal_patterns_is_zero(tmp_path):
+    figures, _ = run_deck(tmp_path, isi_deck(10e-9, 10e-9))
+    assert abs(figures["isi_ppm"]) < 1
