@@ -198,19 +198,101 @@ def test_post_sine_fails_on_a_short_record(tmp_path):
     assert run_post("post_sine.py", tmp_path).returncode != 0
 
 
-def test_post_dc_reports_the_worse_wake_up(tmp_path):
-    period = 15.625e-9
-    first = np.array([1, 1, 1, 0] * 70)                 # mean +0.5 against +0.2 V: no error
-    second = np.array([0, 0, 0, 1] * 70)                # mean -0.5 against -0.19 V: 1.25 %FS
-    pattern = np.concatenate([np.zeros(10, dtype=int), first, np.zeros(30, dtype=int), second])
-    time, clock, data, valid = clocked(pattern, 0)
-    cycle = np.floor(time / period) - 1
-    valid = np.where(((cycle >= 10) & (cycle < 290)) | (cycle >= 320), 1.2, 0.0)
-    enable = np.where(((cycle >= 2) & (cycle < 290)) | (cycle >= 300), 1.2, 0.0)
-    vin = np.where(cycle < 300, 0.2, -0.19)
-    write_table(tmp_path / "bits.txt", time, clock, data, valid, enable, vin)
+PERIOD = 15.625e-9
+ON_TARGET = np.array([1, 1, 1, 0] * 70)     # mean +0.5, against +0.2 V no error
+OFF_TARGET = np.array([0, 0, 0, 1] * 70)    # mean -0.5, against -0.19 V 1.25 %FS
+
+
+def dc_record(folder, wakes):
+    """A modulator_dc record with one wake-up for each (bits, vin, cycles from EN to DVALID).
+
+    Each wake starts with EN rising, DVALID follows the given number of cycles later and stays
+    high while the bits run, then both fall for 10 cycles of sleep.
+    """
+    pattern, valid_cycles, enable_cycles, vin_cycles = [], [], [], []
+    cycle = 2
+    for bits, vin, delay in wakes:
+        start = cycle
+        enable_cycles.append((start, start + delay + len(bits)))
+        valid_cycles.append((start + delay, start + delay + len(bits)))
+        vin_cycles.append((start, start + delay + len(bits) + 10, vin))
+        cycle = start + delay + len(bits) + 10
+    total = cycle
+    pattern = np.zeros(total, dtype=int)
+    for (first, last), (bits, _, _) in zip(valid_cycles, wakes):
+        pattern[first:last] = bits
+    time, clock, data, _ = clocked(pattern, 0)
+    index = np.floor(time / PERIOD) - 1
+    valid = np.zeros_like(time)
+    enable = np.zeros_like(time)
+    vin = np.zeros_like(time)
+    for first, last in valid_cycles:
+        valid[(index >= first) & (index < last)] = 1.2
+    for first, last in enable_cycles:
+        enable[(index >= first) & (index < last)] = 1.2
+    for first, last, level in vin_cycles:
+        vin[(index >= first) & (index < last)] = level
+    write_table(folder / "bits.txt", time, clock, data, valid, enable, vin)
+
+
+def figures_of(done):
+    return dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+
+
+@pytest.mark.parametrize("order", ["worse first", "worse second"])
+def test_post_dc_reports_the_worse_of_each_figure_either_order(tmp_path, order):
+    # One wake-up has the larger error and the other the longer wake, so neither figure can come
+    # from the same wake as the other, and each order is tried.
+    wakes = [(ON_TARGET, 0.2, 20), (OFF_TARGET, -0.19, 8)]
+    if order == "worse second":
+        wakes = wakes[::-1]
+    dc_record(tmp_path, wakes)
     done = run_post("post_dc.py", tmp_path)
     assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    figures = figures_of(done)
     assert float(figures["error_pct"]) == pytest.approx(1.25, abs=0.01)
-    assert float(figures["wake_us"]) == pytest.approx(20 * period * 1e6, abs=0.002)
+    assert float(figures["wake_us"]) == pytest.approx(20 * PERIOD * 1e6, abs=0.002)
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_post_dc_fails_on_a_wrong_count_of_wake_ups(tmp_path, count):
+    dc_record(tmp_path, [(ON_TARGET, 0.2, 10)] * count)
+    done = run_post("post_dc.py", tmp_path)
+    assert done.returncode != 0
+    assert "wake" in done.stderr
+
+
+def test_post_dc_fails_without_waveforms(tmp_path):
+    assert run_post("post_dc.py", tmp_path).returncode != 0
+
+
+def test_post_dc_fails_on_a_short_wake(tmp_path):
+    dc_record(tmp_path, [(ON_TARGET, 0.2, 10), (ON_TARGET[:200], 0.2, 10)])
+    done = run_post("post_dc.py", tmp_path)
+    assert done.returncode != 0
+    assert "256" in done.stderr
+
+
+def test_post_dc_fails_on_a_garbled_record(tmp_path):
+    dc_record(tmp_path, [(ON_TARGET, 0.2, 10), (OFF_TARGET, -0.19, 10)])
+    lines = (tmp_path / "bits.txt").read_text().split("\n")
+    lines[100] = lines[100].rsplit(" ", 1)[0]
+    (tmp_path / "bits.txt").write_text("\n".join(lines))
+    assert run_post("post_dc.py", tmp_path).returncode != 0
+
+
+def test_post_sine_fails_on_two_conversions(tmp_path):
+    time, clock, data, valid = clocked(np.ones(4300, dtype=int), 10)
+    valid[(time > 2150 * PERIOD) & (time < 2160 * PERIOD)] = 0
+    write_table(tmp_path / "bits.txt", time, clock, data, valid)
+    done = run_post("post_sine.py", tmp_path)
+    assert done.returncode != 0
+    assert "DVALID rose 2 times" in done.stderr
+
+
+def test_post_sine_fails_on_a_garbled_record(tmp_path):
+    time, clock, data, valid = clocked(np.ones(2100, dtype=int), 10)
+    write_table(tmp_path / "bits.txt", time, clock, data, valid)
+    text = (tmp_path / "bits.txt").read_text().replace("e-", "x-", 1)
+    (tmp_path / "bits.txt").write_text(text)
+    assert run_post("post_sine.py", tmp_path).returncode != 0
