@@ -1,4 +1,4 @@
-linsd_integ2 differential and common-mode loop gain, Tian's double injection at the OTA outputs
+linsd_integ2 differential and common-mode loop gain integrating and in reset, Tian's double injection at the OTA outputs
 .include ../spice/linsd_bias.spice
 .include ../spice/linsd_integ1.spice
 .include ../spice/linsd_integ2.spice
@@ -112,15 +112,16 @@ end
 let reset_closed_peak_cm_db = loop_closed_peak_db
 print reset_closed_peak_cm_db
 
-* The differential loop is open in reset. Its peak gain is printed, and its margin where it crosses 0 dB.
+* The differential loop is open in reset while the switches are strong. What remains of it is
+* printed, with its margin where it still crosses 0 dB.
 let loop_gain = loop_dm
 .include include/loop_margin.ctl
 let reset_tdm_peak_db = loop_peak_db
-print reset_tdm_peak_db
+let reset_closed_peak_dm_db = loop_closed_peak_db
+print reset_tdm_peak_db reset_closed_peak_dm_db
 if loop_found
   let reset_pm_dm_deg = loop_pm_deg
-  let reset_closed_peak_dm_db = loop_closed_peak_db
-  print reset_pm_dm_deg reset_closed_peak_dm_db
+  print reset_pm_dm_deg
 end
 .endc
 .end
