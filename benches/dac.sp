@@ -55,11 +55,11 @@ rtapb tapb tanb 1meg
 run
 let ia = i(vgpa) - i(vgna)
 let ib = i(vgpb) - i(vgnb)
-meas tran mean_a avg ia from=125n to=625n
-meas tran mean_b avg ib from=125n to=625n
-meas tran high_a max ia from=125n to=625n
-let full_scale = abs(high_a)
-let isi_ppm = abs(mean_a - mean_b)/full_scale*1e6
+let isi_a = ia
+let isi_b = ib
+let isi_from = 125n
+let isi_to = 625n
+.include include/dac_isi.ctl
 print isi_ppm
 .endc
 .end

@@ -39,9 +39,9 @@ cdvalid dvalid 0 20f
 run
 
 * POWER
-* Mean of V times I of every supply and reference, after wake-up, over the rest of the conversion.
-let supply_power = -(v(vdd)*i(vvdd) + v(vcm)*i(vvcm) + v(vrefp)*i(vvrefp) + v(vrefn)*i(vvrefn) + v(vibias)*i(vvibias))
-meas tran power_w avg supply_power from=2u to=33.5u
+let power_from = 2u
+let power_to = 33.5u
+.include include/supply_power.ctl
 let power_mw = power_w*1e3
 print power_mw
 wrdata bits.txt v(clk) v(dout) v(dvalid)

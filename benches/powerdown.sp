@@ -59,20 +59,19 @@ meas tran dvalid_seen max v(dvalid) from=50n to=0.505u
 
 * SUPPLY CURRENT
 * Read 200 ns into sleep and again after 10 ms, once nodes left floating would have drifted.
-let idd = abs(i(vvdd)) + abs(i(vvcm)) + abs(i(vvrefp)) + abs(i(vvrefn)) + abs(i(vvibias))
-meas tran idd_early_a avg idd from=0.685u to=0.705u
-meas tran idd_static_a avg idd from=9.9m to=10m
+let pd_early_from = 0.685u
+let pd_early_to = 0.705u
+let pd_static_from = 9.9m
+let pd_static_to = 10m
+.include include/powerdown_current.ctl
 meas tran vdd_static_a avg i(vvdd) from=9.9m to=10m
 meas tran vrefp_static_a avg i(vvrefp) from=9.9m to=10m
 meas tran vrefn_static_a avg i(vvrefn) from=9.9m to=10m
 meas tran vcm_static_a avg i(vvcm) from=9.9m to=10m
 meas tran ibias_static_a avg i(vvibias) from=9.9m to=10m
-let idd_early_ua = idd_early_a*1e6
-let idd_static_ua = idd_static_a*1e6
-let idd_ua = idd_early_ua
-if idd_static_ua > idd_early_ua
-  let idd_ua = idd_static_ua
-end
+let idd_early_ua = pd_idd_early_ua
+let idd_static_ua = pd_idd_static_ua
+let idd_ua = pd_idd_ua
 let sleep_state_errors = 0
 if reset_early < 0.55
   let sleep_state_errors = sleep_state_errors + 1
@@ -89,9 +88,13 @@ end
 if dvalid_seen < 0.55
   let sleep_state_errors = sleep_state_errors + 1
 end
-print idd_early_ua
-print idd_static_ua
-print idd_ua
+if pd_read
+  print idd_early_ua
+  print idd_static_ua
+  print idd_ua
+else
+  echo idd_ua missing, a read window holds fewer than two time points
+end
 print sleep_state_errors
 if sleep_state_errors > 0
   echo "Error: the sequencer is not in its sleep state when idd_ua is read, or never converted"
@@ -102,9 +105,12 @@ end
 let vsupply = @vvdd[dc]
 alter @vclk[pulse] = [ 0 $&vsupply 7.8125n 100p 100p 7.7125n 15.625n 0 ]
 tran 1n 1.5u
-let idd = abs(i(vvdd)) + abs(i(vvcm)) + abs(i(vvrefp)) + abs(i(vvrefn)) + abs(i(vvibias))
-meas tran idd_clk_a avg idd from=1.0u to=1.5u
-let idd_clk_ua = idd_clk_a*1e6
+let pd_early_from = 1.0u
+let pd_early_to = 1.5u
+let pd_static_from = 1.0u
+let pd_static_to = 1.5u
+.include include/powerdown_current.ctl
+let idd_clk_ua = pd_idd_ua
 print idd_clk_ua
 .endc
 .end

@@ -30,13 +30,15 @@ XMSP VOUTP NB SINKP VSS sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44
 XMSN VOUTN NB SINKN VSS sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u ; 110 uA class A
 
 * COMMON-MODE FEEDBACK
+* The control node carries the gates of the 18u x 2u loads. At 5 uA its pole fell near 17 MHz and
+* left the common-mode loop with 4.6 dB of closed-loop peaking at ss_cold, so it runs at 10 uA.
 XRSP VFBP VCMS VSS rppd w=0.5u l=78.5u ; 40 kOhm sense, light against the 9.2 kOhm load
 XRSN VFBN VCMS VSS rppd w=0.5u l=78.5u ; 40 kOhm sense
-XMC1 VCTRL VCMS CTAIL VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 16 at 5 uA, nmos for the 0.6 V common mode
-XMC2 VDUM VCM CTAIL VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to XMC1
-XMCT CTAIL NB CTAILS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 10 uA
-XMC3 VCTRL VCTRL VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; diode, 5 uA mirrored 3 times into XML2P and XML2N
-XMC4 VDUM VDUM VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; balances XMC3
+XMC1 VCTRL VCMS CTAIL VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gm/ID 16 at 10 uA, nmos for the 0.6 V common mode
+XMC2 VDUM VCM CTAIL VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to XMC1
+XMCT CTAIL NB CTAILS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=13.04u pd=9.52u ; 20 uA
+XMC3 VCTRL VCTRL VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; diode, 10 uA mirrored 1.5 times into XML2P and XML2N
+XMC4 VDUM VDUM VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; balances XMC3
 
 * INTEGRATION AND COMPENSATION
 XC1P VGP XN cap_cmim w=32.22u l=32.22u ; C1 1.5625 pF, a1 = T/(Rin C1) = 0.5 with the 1 kOhm source
@@ -78,7 +80,7 @@ XMKM AN EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMXT TAILS EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 5 mV at 43 uA, ss_cold
 XMXSP SINKP EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 7 mV at 110 uA, ss_cold
 XMXSN SINKN EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMXC CTAILS EN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMXC CTAILS EN VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * WIRE LOADS
 XWGP VGP VSS cparasitic c=15f

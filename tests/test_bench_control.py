@@ -44,8 +44,9 @@ def test_powerdown_window_without_points_is_not_read(tmp_path):
 # SUPPLY POWER
 
 def power_deck():
-    """1.2 mW from VDD, 80 uW in a resistor between the references, 60 uW from VCM and 12 uW at
-    the bias input, 1.352 mW in all. VDD also draws 1 mA up to 1.9 us, before the window."""
+    """1.2 mW from VDD, 100 uW from VREFP into a resistor to VREFN, which sinks the current and so
+    delivers -20 uW, 60 uW from VCM and 12 uW at the bias input: 1.392 mW counted by size. VDD
+    also draws 1 mA up to 1.9 us, before the window."""
     lines = ["supply power, known loads"] + SUPPLIES + [
         "rdd vdd 0 1.2k", "rref vrefp vrefn 8k", "rcm vcm 0 6k", "ibias vibias 0 10u",
         "iearly vdd 0 pwl(0 1m 1.9u 1m 1.901u 0)",
@@ -57,10 +58,10 @@ def power_deck():
     return "\n".join(lines) + "\n"
 
 
-def test_power_counts_each_source_with_its_sign(tmp_path):
-    # VREFN sinks the 0.1 mA that VREFP sends through the resistor, so it delivers -20 uW.
+def test_power_counts_each_source_by_its_size(tmp_path):
+    # A signed sum would give 1.352 mW, with the sinking reference taken off.
     figures, _ = run_deck(tmp_path, power_deck())
-    assert figures["power_mw"] == pytest.approx(1.352, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(1.392, rel=1e-3)
 
 
 # DAC PULSE SYMMETRY
