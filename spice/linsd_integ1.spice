@@ -74,6 +74,12 @@ XMKD VDUM EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMKP AP EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKM AN EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* SLEEP COMMON MODE
+* Clamping AP and AN to VDD kicks both outputs up by some 0.2 V through Cc, and the floating
+* outputs would take microseconds to leak back. These hold the feedback nodes at VCM in sleep.
+XMSLP XP ENB VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSLN XN ENB VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * POWER-DOWN CUT-OFFS
 * An NMOS with its gate at VSS still leaks at ff_hot, so each sink and tail has a second device in
 * series that EN turns off.

@@ -23,13 +23,13 @@ xint2 X1P X1N X2P X2N X2P X2N VCM INTEG_RESET BIAS_EN IB2 VDD VSS linsd_integ2
 xsum X1P X1N X2P X2N TAPP TAPN SP SN VSS linsd_sum
 xreson X2P X2N VGP VGN VSS linsd_reson
 xquant SP SN CLKQ BIAS_EN IBQ Q QB VDD VSS linsd_quant
-xdac Q QB DAC_EN VREFP VREFN VGP VGN TAPP TAPN VDD VSS linsd_dac
+xdac Q QB RUN VREFP VREFN VGP VGN TAPP TAPN VDD VSS linsd_dac
 
 * GATES AND BUFFERS
-* The quantizer's clock stops with BIAS_EN, so in sleep only the sequencer sees CLK.
-* The DAC legs stay open while the integrators are in reset, so no feedback current flows
-* into the shorted virtual grounds.
-xclkgate CLKQ CLK BIAS_EN VDD VSS sg13g2_and2_2
-xdacgate DAC_EN INTEG_RESET BIAS_EN VDD VSS sg13g2_nor2b_1
+* The quantizer and the DAC run only while the integrators integrate. In sleep only the sequencer
+* sees CLK. In reset the DAC legs stay open, so no feedback current flows into the shorted
+* virtual grounds, and the latch, with nothing to decide, is not clocked.
+xrungate RUN INTEG_RESET BIAS_EN VDD VSS sg13g2_nor2b_1
+xclkgate CLKQ CLK RUN VDD VSS sg13g2_and2_2
 xdoutbuf DOUT Q VDD VSS sg13g2_buf_2
 .ends linsd_core
