@@ -18,13 +18,14 @@ vclk clk_src 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 xclkin clk clk_src vdd 0 sg13g2_buf_4
 ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 
-* RSTCNT = 48
+* RSTCNT
+* The default count of 16.
 vr0 r0 0 0
 vr1 r1 0 0
 vr2 r2 0 0
 vr3 r3 0 0
 vr4 r4 0 {vdd}
-vr5 r5 0 {vdd}
+vr5 r5 0 0
 vr6 r6 0 0
 
 xdut vinp vinn vcm vrefp vrefn ibias clk en r0 r1 r2 r3 r4 r5 r6 dout dvalid vdd 0 linsd_top
@@ -33,14 +34,14 @@ cdvalid dvalid 0 20f
 
 .save v(clk) v(dout) v(dvalid) v(vdd) v(vcm) v(vrefp) v(vrefn) v(vibias) i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvibias)
 * The 1 ns step bounds the step between clock edges only; edges take their own small steps.
-.tran 1n 33.5u
+.tran 1n 32.6u
 
 .control
 run
 
 * POWER
 let power_from = 2u
-let power_to = 33.5u
+let power_to = 32.6u
 .include include/supply_power.ctl
 let power_mw = power_w*1e3
 print power_mw

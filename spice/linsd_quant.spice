@@ -134,4 +134,11 @@ XCWPN PN VSS cparasitic c=2f
 XCWIB IB VSS cparasitic c=10f
 XCWCK CK VSS cparasitic c=5f
 XCWLK LCK VSS cparasitic c=3f
+XCWLP LP VSS cparasitic c=2f ; latch and its buffers
+XCWLN LN VSS cparasitic c=2f
+XCWX1 X1 VSS cparasitic c=1f
+XCWX2 X2 VSS cparasitic c=1f
+XCWTS TS VSS cparasitic c=1f
+XCWD D VSS cparasitic c=2f
+XCWDB DB VSS cparasitic c=2f
 .ends linsd_quant
