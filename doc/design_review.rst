@@ -87,8 +87,127 @@ No limit was eased for any of them.
        once built, takes the three weights from a block simulation.
      - bench ``sum``, row ``sum_direct_weight``; model (not built yet, listed as pending)
 
-The plan's review also worked through reset-mode stability, the sequencer's leakage, the residue of
-the 256-bit triangular mean, and the power, noise and DC-mean budgets after cases 1 and 4, by hand
-calculation, and found no fault there. Reset-mode stability was judged from the loop gain alone,
-and the review of the first transistor circuit found reset locking the integrators' common mode
-near VSS. That case and the others of that review are open and listed in ``signoff/pending``.
+The plan's review also looked at reset-mode stability, the sequencer's leakage, the residue of the
+256-bit triangular mean, and the power, noise and DC-mean budgets after cases 1 and 4, by hand
+calculation only. Reset-mode stability was judged from the loop gain alone, and the review of the
+first transistor circuit found reset locking the integrators' common mode near VSS (case 12). Each
+of these now has a run behind it: the loop benches in reset mode, ``powerdown`` with the
+sequencer's kit cells, the DC error of ``tools/loopsim.py`` and ``modulator_dc``, and the rows
+``power``, ``input_noise`` and ``dc_mean``.
+
+Review of the first transistor circuit
+--------------------------------------
+
+The first transistor circuit was read block by block, with single-corner runs of scratch copies of
+its benches, and its tests and measurements were read and mutated. Cases 12 to 24 are its findings,
+and case 25 reviews the loop change that case 24 asked for. The figures in the last column come
+from ``signoff sim`` runs of single benches on the schematic while the repairs were made, unless a
+sign-off run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - Reset tied each virtual ground to the opposite output, so the input common mode followed
+       the output's, and both integrators locked with their outputs near VSS at tt and ss_cold.
+     - serious
+     - Reset shorts each integrator differentially: virtual grounds together, first-stage outputs
+       together, feedback nodes together. The input common mode stays with the resistors at VCM.
+       The first-stage short keeps the input current, which still drops across the virtual-ground
+       switch, from steering one output device fully on.
+     - ``integ1_loop`` and ``integ2_loop`` in reset mode, rows ``integ1_reset_common_mode`` and
+       ``integ2_reset_common_mode``; ``modulator_dc``, row ``release_common_mode`` (2.7 mV at
+       ss_cold); ``startup`` from a 1 us VDD ramp, row ``startup_common_mode`` (2.9 mV at ss_cold)
+   * - 13
+     - The reset switches were 14.4 and 25.9 kOhm at ss_cold, and the DAC kept injecting in reset.
+     - moderate
+     - Switches of 4 um NMOS and 8 um PMOS (about 7 kOhm at ss_cold). The DAC legs stay open and
+       the quantizer is not clocked while integ_reset is high.
+     - as case 12
+   * - 14
+     - Nothing in the IP gated the clock in sleep.
+     - serious
+     - The quantizer's clock is CLK and BIAS_EN and not integ_reset, through a kit AND gate, and the
+       sequencer's flip-flops take CLK and EN. The row keeps its stopped-clock condition.
+     - ``powerdown`` prints ``idd_clk_ua``, the sleep current with CLK running (no limit)
+   * - 15
+     - Power-down leakage at ff_hot from NMOS sinks and tails with their gates at VSS, fed from
+       VCM through the reset switches.
+     - serious
+     - A cut-off NMOS in series under every sink and tail, and no DC path from VCM to the outputs
+       in reset. Clamping the first-stage outputs to VDD kicks both integrator outputs up by about
+       0.2 V through Cc, and the read 200 ns into sleep then took 2.2 uA, so an NMOS holds each
+       feedback node at VCM in sleep.
+     - ``powerdown`` at ff_hot, row ``powerdown_current``
+   * - 16
+     - The power-down bench could not finish.
+     - moderate
+     - The clock source ends by itself, so sleep runs on long steps.
+     - ``powerdown`` runs in minutes
+   * - 17
+     - integ2 lacked the swing that the loop asks for at ss_cold.
+     - moderate
+     - a2 lowered to 0.35 (R2 57.1 kOhm), with c2/(a1 a2) rescaled in the sum (9.8 kOhm). The
+       behavioural peak at RC x0.80 fell from 0.39 to 0.25 V a side.
+     - ``integ2_swing``, row ``integ2_swing_gain`` (43.8 dB at ss_cold); row ``function``
+   * - 18
+     - The margin was read from the wrapped phase, and no closed-loop check stood beside it.
+     - moderate
+     - The margin is read from the unwrapped phase at the last falling crossing. The loop benches
+       also read the closed-loop peaking of both loops, integrating and in reset.
+     - ``integ1_loop`` and ``integ2_loop`` at every corner, the margin and peaking rows;
+       ``tests/test_loop_control.py``
+   * - 19
+     - The noise bench held integ2 in reset, so its noise was missing.
+     - moderate
+     - integ2 stays live. The resonator's feedback through the first integrator sets its DC level.
+     - ``noise`` at every corner
+   * - 20
+     - The bias mirror's outputs followed their drain voltage, and the input switch dropped 0.26 V
+       at ss_cold.
+     - moderate
+     - A low-voltage cascode mirror and a 16 um PMOS input switch on its own n-well.
+     - ``bias`` with the real loads, rows ``bias_ib1``, ``bias_ib2``, ``bias_ibq`` and
+       ``bias_switch_drop`` (9.79 to 10.10 uA, 5.2 to 6.2 mV)
+   * - 21
+     - The DAC bench drove the DAC from kit buffers.
+     - moderate
+     - Each DAC in the bench is driven by its own ``linsd_quant``.
+     - ``dac``, row ``dac_symmetry``
+   * - 22
+     - Measurements in ngspice control code had no known-answer tests, and the Python tests put
+       the larger value second in every worst pick.
+     - moderate
+     - Each control block is a file in ``benches/include`` that the bench includes and pytest runs
+       on ideal decks with known answers, worst picks in both orders. The Python tests take both
+       orders, a wrong count of wake-ups, and missing, short and garbled records.
+     - ``tests/test_loop_control.py``, ``test_quantizer_control.py``, ``test_sum_control.py``,
+       ``test_bench_control.py``, ``test_measure.py``
+   * - 23
+     - The Icarus reset test printed a failed wake-up without counting it.
+     - moderate
+     - Outputs are checked on every event, and a failed wake counts in ``unknown_outputs``.
+     - ``sequencer_reset``; ``tests/test_seq_reset.py``; planted fault
+       ``tests/faults/seq_stuck_in_reset.patch``
+   * - 24
+     - ``function`` missed at ss_cold: the loop gave 66.9 dB of SQNR at RC x0.80, and integ2's
+       swing added a harmonic.
+     - serious
+     - Case 17's swing, and the NTF zero of case 25, which gives 70.9 dB of SQNR at RC x0.80 and
+       at least 70.7 dB over x0.80 to x1.22 in the behavioural run.
+     - ``runs/loop_coefficients.txt`` (``tools/loopsim.py``); row ``function`` at ss_cold
+   * - 25
+     - The loop change of case 24: a resonator from x2 back to the first virtual ground, g =
+       T/(Rg C1) = 2.3e-3, places the NTF zero near 290 kHz. It adds a DC error, since the loop
+       filter then has no pole at DC, and noise gain at the first integrator.
+     - moderate
+     - Rg of 4.35 MOhm is a T network of rppd (two 100 kOhm arms and a 4.84 kOhm bridge a side).
+       The behavioural DC error is under 0.08 % FS at half scale over the RC range, and the
+       T network's noise gain raised ``in_uvrms`` at ff_hot from 30.6 to 33.2 uVrms.
+     - ``runs/loop_coefficients.txt``; rows ``dc_mean``, ``input_noise`` and ``function``
