@@ -48,10 +48,22 @@ is one finger so that the steered part carries the right current at balance.
 The first cut had them half and half and held the output common mode 40 mV low.
 The sense capacitors of the thesis were left out, because the common-mode loop
 has 95 degrees of margin without them and they load the differential output.
+The margin hid a lightly damped pair, though: with the CMFB at 5 uA the pole of
+its control node, which carries the gates of both 18u x 2u loads, fell near
+17 MHz, and the common-mode loop peaked by 4.6 dB at ss_cold. The CMFB now runs
+at 10 uA, and its diode drives each load at 1.5 times its own current.
 
 Power-down clamps pull the IB gate, the CMFB diodes and both first-stage outputs
-to VDD and the NMOS bias to VSS while EN is low. Transmission gates short each
-C1 while RST is high.
+to VDD and the NMOS bias to VSS while EN is low, and a second NMOS in series
+under every sink and tail turns off with EN. Two NMOS hold the feedback nodes at
+VCM in sleep, since the clamps kick the outputs up through Cc.
+
+Reset shorts the integrator differentially with three transmission gates: the
+virtual grounds together, the first-stage outputs together and the feedback
+nodes together. Both C1 then hold the same charge, and the input common mode
+stays with Rin at VCM. The first cut shorted each C1 from its virtual ground to
+the opposite output, which tied the input common mode to the output's and locked
+both near VSS.
 
 Main devices
 ------------
@@ -121,14 +133,15 @@ output common mode (V)     0.609    0.605    0.613
 OTA gain at 10 kHz (dB)    47.4     47.2     47.9
 ========================== ======== ======== ========
 
-The differential loop gain has a pair of right-half-plane poles near 30 MHz.
-With the loop broken at the output, the path from the first-stage output
-through Cc and C1 back to the virtual ground closes a local positive loop.
-The phase passes +180 degrees while the loop gain is still above 20 dB, which
-we read as the two positive encirclements of -1 that these poles need. The
-margin is therefore taken from the wrapped phase at the last unity crossing.
-The closed integrator shows no resonance near 30 MHz in the plot above, and no
-transient check of stability was run.
+These are the first cut's figures. The loop benches now read the margin from the
+unwrapped phase at the last falling unity crossing, and the closed-loop peaking
+of both loops, integrating and in reset. The first cut's notes said that the
+differential loop gain had a pair of right-half-plane poles near 30 MHz, and
+took the margin from the wrapped phase for that reason. That was wrong. The
+review of the first transistor circuit fitted a rational function to the
+measured loop gain (a fit that no script of this project makes) and put the
+pair at -11 +- 22j MHz at tt. The phase never passes +180 degrees, and 1 + T
+does not encircle the origin.
 
 Input-referred noise, from a ``.noise`` run of the closed integrator with the
 1 kOhm source and 40 kOhm rppd to VCM at each virtual ground (default solver):
@@ -154,5 +167,6 @@ Not run yet
 - Output swing. A 1 MHz sine run for about +-0.3 V a side left a differential
   offset of 0.23 V from the start-up transient, so it gives no clean linear
   swing figure. It needs a longer run or a start from reset.
-- Power-down current, reset mode and mismatch.
+- Mismatch of the first integrator alone (the DC bench takes five seeds of the
+  whole modulator).
 - Noise at ss_cold. The Rin row at ff_hot was not read out.

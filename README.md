@@ -8,11 +8,12 @@ integration capacitor as the outer Miller loop and one shared nulling resistor
 (`doc/integ1.rst`).
 
 ```
-VINP, VINN --1 kOhm--> Rin --> INTEG1 --x1--> INTEG2 --x2--+
-                        ^        |                          v
-                        |        +------------ x1 ------> SUM --> QUANT --> DOUT
-                        |       DAC switched node ------>  ^        |
-                        +-- Rdac <-- DAC (VREFP, VREFN) <-----------+
+VINP, VINN --1 kOhm--> Rin --> INTEG1 --x1--> INTEG2 --x2--+-----> SUM --> QUANT --> DOUT
+                       ^ ^       |                         |        ^  ^      |
+                       | |       +------------ x1 ---------|--------+  |      |
+                       | +----- Rg, resonator <------------+           |      |
+                       |        DAC switched node ---------------------+      |
+                       +-- Rdac <-- DAC (VREFP, VREFN) <----------------------+
 BIAS (IBIAS) feeds INTEG1, INTEG2 and QUANT     SEQ (CLK, EN, RSTCNT) -> bias_en, integ_reset, DVALID
 ```
 
@@ -69,19 +70,26 @@ The spectrum comes from the tt bitstream of the row function_typical in the sign
 
 | Block | File | Contents |
 |---|---|---|
-| linsd_integ1 | `spice/linsd_integ1.spice` | Rin 19 kOhm, C1 1.5625 pF as the outer Miller capacitor, NMOS-input two-stage OTA, Cc 0.45 pF, shared Rc 450 Ohm, CMFB, reset switches |
-| linsd_integ2 | `spice/linsd_integ2.spice` | the same structure with R2 40 kOhm and C2 0.78 pF |
-| linsd_sum | `spice/linsd_sum.spice` | rppd sum of 12, 14 and 96 kOhm for c1/a1, c2/(a1 a2) and k0/2 |
+| linsd_integ1 | `spice/linsd_integ1.spice` | Rin 19 kOhm, C1 1.5625 pF as the outer Miller capacitor, NMOS-input two-stage OTA, Cc 0.45 pF, shared Rc 450 Ohm, CMFB, differential reset switches, cut-off devices under every sink and tail, outputs held at VCM in sleep |
+| linsd_integ2 | `spice/linsd_integ2.spice` | the same structure with R2 57.1 kOhm and C2 0.78 pF |
+| linsd_sum | `spice/linsd_sum.spice` | rppd sum of 12, 9.8 and 96 kOhm for c1/a1, c2/(a1 a2) and k0/2 |
+| linsd_reson | `spice/linsd_reson.spice` | 4.35 MOhm from x2 back to the first virtual ground, as rppd T networks, for the NTF zero |
 | linsd_quant | `spice/linsd_quant.spice` | preamplifier, StrongARM latch with a delayed reset, two matched flip-flops on the falling edge for Q and QB |
-| linsd_dac | `spice/linsd_dac.spice` | NRZ legs to VREFP and VREFN with 40 kOhm including the switch, the P leg on Q and the N leg on QB, direct-path tap, both legs open in power-down |
-| linsd_bias | `spice/linsd_bias.spice` | mirrors from IBIAS, gate clamp, IBIAS input opened in power-down |
+| linsd_dac | `spice/linsd_dac.spice` | NRZ legs to VREFP and VREFN with 40 kOhm including the switch, the P leg on Q and the N leg on QB, direct-path tap, both legs open when disabled |
+| linsd_bias | `spice/linsd_bias.spice` | low-voltage cascode mirrors from IBIAS, gate clamps, PMOS input switch opened in power-down |
 | linsd_seq | `rtl/linsd_seq.sv` | wake-up sequencer, run with the transistors through d_cosim and kit buffers |
-| linsd_top | `spice/linsd_top.spice` | wires the blocks for the benches, and is not a sign-off cell |
+| linsd_top | `spice/linsd_top.spice` | wires the blocks for the benches, and is not a sign-off cell; kit gates run the quantizer's clock and the DAC only while BIAS_EN is high and integ_reset low |
 
-The loop coefficients are c1 = 1.4, c2 = 0.6 and k0 = 0.7 with a1 = a2 = 0.5. A behavioural run
-over the RC spread (`runs/loop_coefficients.txt`, made by `tools/loopsim.py`) gives at least
-66.9 dB of SQNR at -6 dBFS from x0.80 to x1.22. The direct path is tapped from the DAC's switched
-node, which swings 0.8 V against the 0.4 V full scale, so its weight in the sum is k0/2.
+The loop coefficients are c1 = 1.4, c2 = 0.6 and k0 = 0.7 with a1 = 0.5 and a2 = 0.35. A
+resonator of g = T/(Rg C1) = 2.3e-3 feeds x2 back to the first integrator and places the NTF
+zero near 290 kHz. A behavioural run over the RC spread (`runs/loop_coefficients.txt`, made by
+`tools/loopsim.py`) gives at least 70.7 dB of SQNR at -6 dBFS from x0.80 to x1.22, against
+67.3 dB without the resonator. The direct path is tapped from the DAC's switched node, which swings
+0.8 V against the 0.4 V full scale, so its weight in the sum is k0/2.
+
+In reset each integrator is shorted differentially (virtual grounds, first-stage outputs and
+feedback nodes), so its common mode stays at VCM, and the DAC and the quantizer's clock stop. The
+default reset count is 16 cycles, the sequencer's floor, which gives 0.31 us from EN to DVALID.
 
 Resistors that set time constants, the full scale and the sum are rppd, although the specification
 names rsil. rsil's 3100 ppm/K and its corners spread the RC products from x0.61 to x1.48, and no
@@ -99,7 +107,7 @@ is kept for the nulling resistors.
 | IBIAS | in | 10 uA into the pin | left on in sleep, the pin is opened in power-down |
 | CLK | in | 64 MHz | |
 | EN | in | logic | asynchronous enable |
-| RSTCNT[6:0] | in | logic | integrator reset length in cycles, limited to 16 to 120 |
+| RSTCNT[6:0] | in | logic | integrator reset length in cycles, limited to 16 to 120, default 16 |
 | DOUT | out | logic | bitstream, changes after the falling clock edge |
 | DVALID | out | logic | data-valid, changes with DOUT |
 
