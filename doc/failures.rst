@@ -182,6 +182,11 @@ Too-small timestep in a sine run at ff_hot
 
 Sleep current with CLK running
    With the quantizer's clock gated, a powerdown run with CLK running through sleep still drew
-   29 uA at ff_hot: the sequencer's twelve flip-flops took every edge while held in their clear.
-   The sequencer now clocks them with CLK and EN. The flip-flops take the falling edge, so the
-   gate makes no extra active edge.
+   29 uA at ff_hot: the sequencer's twelve flip-flops take every edge while held in their clear.
+   Clocking them with CLK and EN brought it to 6.6 uA, but the sequencer's RTL then stopped
+   clearing at power-up. Its clear acts on an edge of EN or of the clock, and a hub that holds EN
+   low from power-up with the clock gated gives neither, so the cosimulated sequencer kept its
+   random start state and the start-up bench released the integrators during the supply ramp at
+   every crossed corner. The kit's flip-flops clear on the level, so the silicon would have been
+   right while the RTL was wrong. The gate was taken out, and the 29 uA stands in the datasheet
+   as the sleep current with CLK running.

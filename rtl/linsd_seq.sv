@@ -16,15 +16,8 @@ module linsd_seq (
     logic [6:0] remaining;  // reset cycles left
     logic       settle;     // first cycle after release
     logic [6:0] limited;
-    logic       clk_run;    // CLK, stopped while EN is low
 
     assign bias_en = EN;
-
-    // CLOCK GATE
-    // The flip-flops take the falling edge, so an AND with EN is glitch-free: EN rising while CLK
-    // is high gives a rising edge, and the falling edge that EN low makes comes with the clear.
-    // A hub that keeps CLK running in sleep then clocks nothing here.
-    assign clk_run = CLK & EN;
 
     // RESET LENGTH
     always_comb begin
@@ -39,7 +32,7 @@ module linsd_seq (
     // SEQUENCE
     // EN low clears every flip-flop without waiting for a clock edge, because
     // the hub may stop CLK in the cycle in which EN falls.
-    always_ff @(negedge clk_run or negedge EN) begin
+    always_ff @(negedge CLK or negedge EN) begin
         if (!EN) begin
             sync        <= 2'b00;
             remaining   <= '0;
