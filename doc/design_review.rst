@@ -133,8 +133,9 @@ sign-off run is named.
    * - 14
      - Nothing in the IP gated the clock in sleep.
      - serious
-     - The quantizer's clock is CLK and BIAS_EN and not integ_reset, through a kit AND gate, and the
-       sequencer's flip-flops take CLK and EN. The row keeps its stopped-clock condition.
+     - The quantizer's clock is CLK and BIAS_EN and not integ_reset, through a kit AND gate. The
+       sequencer's flip-flops still take every edge in sleep (see the failure notes). The row keeps
+       its stopped-clock condition.
      - ``powerdown`` prints ``idd_clk_ua``, the sleep current with CLK running (no limit)
    * - 15
      - Power-down leakage at ff_hot from NMOS sinks and tails with their gates at VSS, fed from
