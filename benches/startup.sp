@@ -39,7 +39,7 @@ xdut vinp vinn vcm vrefp vrefn ibias clk en r0 r1 r2 r3 r4 r5 r6 dout dvalid vdd
 cdout dout 0 20f
 cdvalid dvalid 0 20f
 
-.save v(vdd) v(vcm) v(dvalid) v(xdut.integ_reset)
+.save v(vdd) v(vcm) v(en) v(dvalid) v(xdut.integ_reset)
 + v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
 .tran 1n {ten+(count+16)*period}
 
@@ -57,7 +57,11 @@ let cm1_reset = -1
 let cm2_reset = -1
 let cm1_after = -1
 let cm2_after = -1
-meas tran release when v(xdut.integ_reset)=$&vmid fall=1
+* integ_reset follows VDD up the ramp and wanders across half supply there, so its fall is only
+* looked for after EN has risen.
+let enabled = -1
+meas tran enabled when v(en)=$&vmid rise=1
+meas tran release when v(xdut.integ_reset)=$&vmid fall=1 td=$&enabled
 let before = release - 1e-9
 let after = release + 100e-9
 meas tran cm1_reset find cm1 at=$&before
@@ -65,7 +69,7 @@ meas tran cm2_reset find cm2 at=$&before
 meas tran cm1_after find cm1 at=$&after
 meas tran cm2_after find cm2 at=$&after
 let startup_cm_mv = 1e3
-if release gt 0
+if release gt enabled
   let startup_cm_mv = abs(cm1_reset - vref)*1e3
   if abs(cm2_reset - vref)*1e3 gt startup_cm_mv
     let startup_cm_mv = abs(cm2_reset - vref)*1e3

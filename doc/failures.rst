@@ -183,10 +183,15 @@ Too-small timestep in a sine run at ff_hot
 Sleep current with CLK running
    With the quantizer's clock gated, a powerdown run with CLK running through sleep still drew
    29 uA at ff_hot: the sequencer's twelve flip-flops take every edge while held in their clear.
-   Clocking them with CLK and EN brought it to 6.6 uA, but the sequencer's RTL then stopped
-   clearing at power-up. Its clear acts on an edge of EN or of the clock, and a hub that holds EN
-   low from power-up with the clock gated gives neither, so the cosimulated sequencer kept its
-   random start state and the start-up bench released the integrators during the supply ramp at
-   every crossed corner. The kit's flip-flops clear on the level, so the silicon would have been
-   right while the RTL was wrong. The gate was taken out, and the 29 uA stands in the datasheet
-   as the sleep current with CLK running.
+   Clocking them with CLK and EN brought it to 6.6 uA. The gate was taken out again while a
+   start-up failure at every crossed corner was chased, on the suspicion that the RTL's clear,
+   which acts on an edge of EN or of the gated clock, never ran with EN low from power-up. The
+   failure was the bench's (below), so that suspicion was never shown. The gate stays out until a
+   reset test covers EN held low from power-up with no clock edge, and the datasheet gives the
+   29 uA as the sleep current with CLK running.
+
+Start-up bench read its release during the ramp
+   The start-up bench took the first fall of integ_reset through half supply as the release.
+   integ_reset follows VDD up the ramp and wanders across that level there, so at every crossed
+   corner the bench read the release at 0.5 us, in the ramp, and reported 157 to 212 mV of
+   common-mode error. It now looks for the fall only after EN has risen, and gives 6.9 mV at tt.
