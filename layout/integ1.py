@@ -514,7 +514,7 @@ def plot(top, path):
     axes.set_ylim(y0 - 2, y1 + 2)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title(f"{CELL}, {x1 - x0:.1f} um x {y1 - y0:.1f} um")
+    axes.set_title(f"{CELL}, {x1 - x0:.1f} um x {y1 - y0:.1f} um (drawn by layout/integ1.py)")
     figure.tight_layout()
     figure.savefig(path)
 
