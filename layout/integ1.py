@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import sys
@@ -38,8 +39,8 @@ DEVICE_GAP = 1.0
 CHANNEL_MARGIN = 1.2
 
 # FLOORPLAN
-# Rows from the bottom. Left and right halves mirror each other about the row centre, so the
-# P-side device of each pair sits at the same distance from the axis as its N-side twin. The input
+# Rows from the bottom. The right half of each row is drawn mirrored, so each P-side device and
+# its N-side twin sit at the same distance from the axis and see the same wiring. The input
 # pair is six fingers a side in ABBA order, split in two mirrored halves around a substrate tie
 # with a dummy at each end of each half.
 PAIR = ["XM1", "XM2", "XM2", "XM1"] * 3
@@ -174,6 +175,16 @@ class Item:
         self.up_plates = []      # (net, x, y, layer) Metal5 stub from a capacitor plate
         self.x0 = self.y0 = self.x1 = self.y1 = 0.0
         self.origin = (0.0, 0.0)
+        self.mirrored = False
+
+    def mirror(self):
+        def flip(x):
+            return self.x0 + self.x1 - x
+        self.extra = [(layer, flip(x1), y0, flip(x0), y1) for layer, x0, y0, x1, y1 in self.extra]
+        self.down = [(net, flip(x), y) for net, x, y in self.down]
+        self.up = [(net, flip(x), y) for net, x, y in self.up]
+        self.up_plates = [(net, flip(x), y) for net, x, y in self.up_plates]
+        self.mirrored = True
 
 
 def mos_item(kit, library, name, device, width, length, fingers, nets):
@@ -340,6 +351,8 @@ def build_items(kit, library, devices):
                 items.append(capacitor_item(kit, library, name, device, nodes[:2]))
             else:
                 raise SystemExit(f"{name}: no drawing for model {model}")
+        for item in items[(len(items) + 1) // 2:]:
+            item.mirror()
         rows.append(items)
     pair_count = sum(1 for name in ROWS[1] if name in ("XM1", "XM2"))
     if pair_count != 2 * int(devices["XM1"]["params"].get("ng", 1)) \
@@ -361,11 +374,7 @@ def place(rows):
             below = rows[index - 1]
             nets += [net for item in below for net, _, _ in item.up]
             nets += [plate[0] for item in below for plate in item.up_plates]
-        order = []
-        for net in nets:
-            if net not in order:
-                order.append(net)
-        channels.append(order)
+        channels.append(sorted(set(nets), key=lambda net: (net.rstrip("PN"), net)))
 
     y = 0.0
     channel_y = []
@@ -415,7 +424,11 @@ def draw(library, rows, tracks, ports):
             ox, oy = item.origin
             cells = item.cell if isinstance(item.cell, list) else [(item.cell, 0.0)]
             for cell, dx in cells:
-                top.add(gdstk.Reference(cell, (snap(ox + dx), oy)))
+                if item.mirrored:
+                    top.add(gdstk.Reference(cell, (snap(ox + item.x0 + item.x1 - dx), oy),
+                                            rotation=math.pi, x_reflection=True))
+                else:
+                    top.add(gdstk.Reference(cell, (snap(ox + dx), oy)))
             for layer, x0, y0, x1, y1 in item.extra:
                 rect(top, layer, ox + x0, oy + y0, ox + x1, oy + y1)
             for net, x, y in item.down:
@@ -441,7 +454,7 @@ def draw(library, rows, tracks, ports):
 
     # TRUNKS
     # A net in more than one channel gets a Metal4 trunk beside the rows, on the side nearer to its
-    # devices, so each P-side net and its N-side twin run the same length.
+    # devices. Twin nets take the innermost trunks, at equal distances on both sides.
     channels_of = {}
     for channel, net in spans:
         channels_of.setdefault(net, []).append(channel)
@@ -454,8 +467,10 @@ def draw(library, rows, tracks, ports):
         if len(channels) > 1:
             centre = sum(sum(spans[(channel, net)]) / 2 for channel in channels) / len(channels)
             sides["left" if centre < middle else "right"].append(net)
+    twins = set(net.rstrip("PN") for net in sides["left"]) & set(net.rstrip("PN") for net in sides["right"])
     for side, nets in sides.items():
-        for index, net in enumerate(sorted(nets, key=lambda net: (net.rstrip("PN"), net))):
+        nets = sorted(nets, key=lambda net: (net.rstrip("PN") not in twins, net.rstrip("PN"), net))
+        for index, net in enumerate(nets):
             offset = 1.5 + TRUNK_PITCH * index
             trunk_x[net] = snap(left - offset if side == "left" else right + offset)
     for net, x in trunk_x.items():
