@@ -127,7 +127,6 @@ class Kit:
         sys.path[:0] = [root, os.path.join(root, "pycell4klayout-api", "source", "python")]
         import pya
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-        self.pya = pya
         self.layout = pya.Layout()
         self.cells = {}
 
@@ -172,7 +171,7 @@ class Item:
         self.extra = []          # (layer, x0, y0, x1, y1) drawn in the top cell, local
         self.down = []           # (net, x, y) on Metal1
         self.up = []             # (net, x, y) via stack from Metal1 to Metal3
-        self.up_plates = []      # (net, x, y, layer) Metal5 stub from a capacitor plate
+        self.up_plates = []      # (net, x, y) Metal5 stub from a capacitor plate
         self.x0 = self.y0 = self.x1 = self.y1 = 0.0
         self.origin = (0.0, 0.0)
         self.mirrored = False
@@ -189,6 +188,10 @@ class Item:
 
 def mos_item(kit, library, name, device, width, length, fingers, nets):
     kind = "pmos" if device["model"].endswith("pmos") else "nmos"
+    finger = width / fingers
+    # The kit's PCell leaves out the contacts of a finger under 0.3 um that is off the 10 nm grid.
+    if finger < 0.3e-6 and abs(finger * 1e8 - round(finger * 1e8)) > 1e-6:
+        raise SystemExit(f"{name}: a finger of {finger * 1e6:g} um would be drawn without contacts")
     params = {"w": width, "l": length, "ng": fingers}
     cell = kit.cell(library, f"{kind}_w{width * 1e6:g}_l{length * 1e6:g}_ng{fingers}".replace(".", "p"),
                     params, kind)
@@ -484,7 +487,7 @@ def draw(library, rows, tracks, ports):
         y = tracks[(channel, net)]
         rect(top, METAL2, low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
 
-    # port labels on the lowest track of each port
+    # PORT LABELS
     for port in ports:
         found = sorted((tracks[(channel, net)], channel) for channel, net in spans if net == port)
         if not found:
@@ -494,7 +497,7 @@ def draw(library, rows, tracks, ports):
         rect(top, METAL2_PIN, x - 0.2, y - TRACK_WIDTH / 2, x + 0.2, y + TRACK_WIDTH / 2)
         top.add(gdstk.Label(port, (snap(x), y), layer=METAL2_PIN[0], texttype=METAL2_PIN[1]))
 
-    # wells and substrate
+    # NWELL OVER THE PMOS ROW
     for row_index in PMOS_ROWS:
         row = rows[row_index]
         x0 = min(item.origin[0] + item.x0 for item in row) - 0.6
