@@ -47,15 +47,31 @@ PAIR = ["XM1", "XM2", "XM2", "XM1"] * 3
 ROWS = [
     ["tap", "XMSP", "XMXSP", "tap", "XMXT", "XMT", "XMNB", "XMCT", "XMXC", "tap",
      "XMXSN", "XMSN", "tap"],
-    ["XMIN", "XMRIN", "XMKN", "tap", "XMC1", "XMC2", "tap", "dummy"] + PAIR[:6]
-    + ["dummy", "tap", "dummy"] + PAIR[6:] + ["dummy", "tap", "XMRG", "XMRX"],
+    ["XMIN", "XMKN", "tap", "XMC1", "XMC2", "tap", "dummy"] + PAIR[:6] + ["dummy", "tap", "dummy"]
+    + PAIR[6:] + ["dummy", "tap", "XMRG", "XMRA", "XMRX", "XMRIN", "tap"],
     ["tap", "XMOP", "XML2P", "XML1P", "XMKP", "tap", "XMPB", "XMPN", "XMC3", "XMC4", "XMKC",
-     "XMKD", "XMKB", "tap", "XMIP", "XMRIP", "XMRGP", "XMRXP", "tap", "XMKM", "XML1N",
+     "XMKD", "XMKB", "tap", "XMIP", "XMRIP", "XMRGP", "XMRAP", "XMRXP", "tap", "XMKM", "XML1N",
      "XML2N", "XMON", "tap"],
     ["XRSP", "XRCP", "XRIP", "XCCP", "XC1P", "XC1N", "XCCN", "XRIN", "XRCN", "XRSN"],
 ]
 PMOS_ROWS = {2}
 SPLIT_RESISTORS = {"XRSP", "XRSN"}    # drawn as two series halves to keep the row low
+
+# The CMFB's sense node and its output node each keep a free track on both sides. Neighbouring
+# tracks coupled them by 12 fF to each other and 13 fF to VDUM, which raised the common-mode
+# closed-loop peaking at ss_cold from 5 dB to 12 dB.
+GUARDED = {"VCMS", "VCTRL"}
+
+
+def slots(nets):
+    position = 0
+    places = {}
+    for index, net in enumerate(nets):
+        if net in GUARDED and index > 0:
+            position += 1
+        places[net] = position
+        position += 2 if net in GUARDED else 1
+    return places
 
 
 def snap(value):
@@ -381,9 +397,10 @@ def place(rows):
 
     y = 0.0
     channel_y = []
+    places = [slots(order) for order in channels]
     for index, row in enumerate(rows + [None]):
         channel_y.append(y + CHANNEL_MARGIN)
-        y += 2 * CHANNEL_MARGIN + TRACK_PITCH * max(len(channels[index]) - 1, 0)
+        y += 2 * CHANNEL_MARGIN + TRACK_PITCH * max(places[index].values(), default=0)
         if row is None:
             break
         base = y - min(item.y0 for item in row)
@@ -395,8 +412,8 @@ def place(rows):
         if any(item.up_plates for item in row):
             y += 3.0
     tracks = {}
-    for index, order in enumerate(channels):
-        for position, net in enumerate(order):
+    for index, order in enumerate(places):
+        for net, position in order.items():
             tracks[(index, net)] = snap(channel_y[index] + TRACK_PITCH * position)
     return tracks
 
@@ -470,10 +487,10 @@ def draw(library, rows, tracks, ports):
         if len(channels) > 1:
             centre = sum(sum(spans[(channel, net)]) / 2 for channel in channels) / len(channels)
             sides["left" if centre < middle else "right"].append(net)
-    twins = set(net.rstrip("PN") for net in sides["left"]) & set(net.rstrip("PN") for net in sides["right"])
+    twins = {net.rstrip("PN") for net in sides["left"]} & {net.rstrip("PN") for net in sides["right"]}
     for side, nets in sides.items():
         nets = sorted(nets, key=lambda net: (net.rstrip("PN") not in twins, net.rstrip("PN"), net))
-        for index, net in enumerate(nets):
+        for net, index in slots(nets).items():
             offset = 1.5 + TRUNK_PITCH * index
             trunk_x[net] = snap(left - offset if side == "left" else right + offset)
     for net, x in trunk_x.items():
