@@ -47,8 +47,9 @@ PAIR = ["XM1", "XM2", "XM2", "XM1"] * 3
 ROWS = [
     ["tap", "XMSP", "XMXSP", "tap", "XMXT", "XMT", "XMNB", "XMCT", "XMXC", "tap",
      "XMXSN", "XMSN", "tap"],
-    ["XMIN", "XMKN", "tap", "XMC1", "XMC2", "tap", "dummy"] + PAIR[:6] + ["dummy", "tap", "dummy"]
-    + PAIR[6:] + ["dummy", "tap", "XMRG", "XMRA", "XMRX", "XMRIN", "tap"],
+    ["XMIN", "XMKN", "XMSLP", "tap", "XMC1", "XMC2", "tap", "dummy"] + PAIR[:6]
+    + ["dummy", "tap", "dummy"] + PAIR[6:]
+    + ["dummy", "tap", "XMRG", "XMRA", "XMRX", "XMSLN", "XMRIN", "tap"],
     ["tap", "XMOP", "XML2P", "XML1P", "XMKP", "tap", "XMPB", "XMPN", "XMC3", "XMC4", "XMKC",
      "XMKD", "XMKB", "tap", "XMIP", "XMRIP", "XMRGP", "XMRAP", "XMRXP", "tap", "XMKM", "XML1N",
      "XML2N", "XMON", "tap"],
