@@ -87,12 +87,4 @@ XMXT TAILS EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u
 XMXSP SINKP EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 7 mV at 110 uA, ss_cold
 XMXSN SINKN EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XMXC CTAILS EN VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* WIRE LOADS
-XWGP VGP VSS cparasitic c=15f
-XWGN VGN VSS cparasitic c=15f
-XWOP VOUTP VSS cparasitic c=20f
-XWON VOUTN VSS cparasitic c=20f
-XWAP AP VSS cparasitic c=10f
-XWAN AN VSS cparasitic c=10f
 .ends linsd_integ1
