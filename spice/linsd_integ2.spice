@@ -26,7 +26,7 @@ XML2N AN VCTRL VDD VDD sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u p
 * OUTPUT STAGE
 XMOP VOUTP AP VDD VDD sg13_lv_pmos w=40u l=0.25u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; gm2 1.1 mS at 72 uA, gm/ID 15, sets the loop margin
 XMON VOUTN AN VDD VDD sg13_lv_pmos w=40u l=0.25u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; gm2 1.1 mS at 72 uA
-XMSP VOUTP NB SINKP VSS sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u ; 72 uA class A against 21 uA into 14 kOhm at 0.3 V
+XMSP VOUTP NB SINKP VSS sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u ; 72 uA class A against 26 uA into the 9.8 kOhm sum at 0.25 V
 XMSN VOUTN NB SINKN VSS sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u ; 72 uA class A
 
 * COMMON-MODE FEEDBACK
