@@ -96,6 +96,32 @@ names rsil. rsil's 3100 ppm/K and its corners spread the RC products from x0.61 
 fixed set of coefficients holds 66 dB over that range. rppd spreads them from x0.80 to x1.22. rsil
 is kept for the nulling resistors.
 
+## The drawn first integrator
+
+![Layout of linsd_integ1](doc/img/integ1_layout.png)
+
+`layout/integ1.py` draws `linsd_integ1` with gdstk and the kit's PCells (`make layout`, plot by
+`make layout-png`). It reads every device's size from `spice/linsd_integ1.spice`. The input pair
+is common-centroid with dummies, C1, Cc, Rin and Rc are drawn as symmetric pairs, and the right
+half of each row is mirrored. The cell measures 144.8 um x 156.0 um (22,586 um2). DRC is clean,
+LVS matches and the extracted differential loop margin is at least 50.0 degrees
+(`signoff/integ1.toml`). Every bench of `signoff/linsd.toml` runs the extracted first integrator.
+Its common-mode loop peaks by 4.5 dB at ss_cold once extracted (2.7 dB on the schematic), which
+stands open in `signoff/pending`.
+
+## Crossed corners
+
+`make crossings` runs each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C,
+ff 1.32 V -40 C and tt with the passives at both extremes (`runs/crossings.txt`, schematic). Every
+block works there. Three of the project's own rows miss at one crossing each, and are listed here
+rather than mended:
+
+| Row | Limit | Figure | Crossing |
+|---|---|---|---|
+| integ1_peaking_dm | at most 3 dB | 3.57 dB (margin 46.7 deg) | ff, 1.32 V, -40 C |
+| integ2_peaking_dm | at most 3 dB | 3.16 dB (margin 49.0 deg) | ff, 1.32 V, -40 C |
+| integ2_swing_gain | at least 40 dB | 39.9 dB | ss, 1.08 V, 85 C |
+
 ## Ports of linsd_top
 
 | Port | Direction | Level | Function |
