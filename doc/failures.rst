@@ -42,6 +42,37 @@ Power-down leakage at ff_hot
    powerdown_current stays open. Candidates are a stacked cut-off switch under each sink and
    longer sink devices.
 
+Output common mode lost in reset
+   With both integrators shorted differentially (virtual grounds together, feedback nodes
+   together), the input current still flows through the virtual-ground switch. The 70 mV it drops
+   there saturates the open-loop OTA, one output PMOS turns fully on, and the CMFB loses the
+   output common mode: 0.48 V at ss_cold in a 3 us sine run, 27 mV off 100 ns after release. A
+   third switch between the first-stage outputs keeps both output devices in their range, and the
+   same run then held 0.603 V in reset and within 7 mV after release.
+
+Current 200 ns into sleep
+   With the cut-off devices in place the sleep current after 10 ms at ff_hot was 1.0 uA, but the
+   read 200 ns into sleep gave 2.2 uA. Clamping AP and AN to VDD kicks both outputs up by about
+   0.2 V through Cc, and the floating outputs took microseconds to leak back, drawing current from
+   VCM and VDD meanwhile. Delaying the cut-off gates by an RC changed nothing. An NMOS from each
+   feedback node to VCM, on in sleep, brought the 200 ns read to the static value.
+
+Common-mode peaking in the first integrator
+   The closed-loop common-mode peaking of integ1 was 3.4 dB at tt and 4.6 dB at ss_cold, while its
+   phase margin read 97 to 103 degrees. The CMFB control node carries the gates of the two 18u x 2u
+   loads, and at 5 uA its pole fell near 17 MHz. At 10 uA in the CMFB the peaking is 2.1 dB at tt,
+   2.7 dB at ss_cold and 1.6 dB at ff_hot.
+
+Sleep current with CLK running
+   With the quantizer's clock gated, a powerdown run with CLK running through sleep still drew
+   29 uA at ff_hot: the sequencer's twelve flip-flops take every edge while held in their clear.
+   Clocking them with CLK and EN brought it to 6.6 uA. The gate was taken out again while a
+   start-up failure at every crossed corner was chased, on the suspicion that the RTL's clear,
+   which acts on an edge of EN or of the gated clock, never ran with EN low from power-up. The
+   failure was the bench's (below), so that suspicion was never shown. The gate stays out until a
+   reset test covers EN held low from power-up with no clock edge, and the datasheet gives the
+   29 uA as the sleep current with CLK running.
+
 Measurement
 -----------
 
@@ -80,6 +111,12 @@ Helper subcircuits defined twice
    The DAC's gates were small subcircuits of their own in ``spice/linsd_dac.spice``. The
    sign-off netlist of the cell and the deck's include then both defined them, and ngspice
    warned of redefinitions. The gates are now drawn flat inside ``linsd_dac``.
+
+Start-up bench read its release during the ramp
+   The start-up bench took the first fall of integ_reset through half supply as the release.
+   integ_reset follows VDD up the ramp and wanders across that level there, so at every crossed
+   corner the bench read the release at 0.5 us, in the ramp, and reported 157 to 212 mV of
+   common-mode error. It now looks for the fall only after EN has risen, and gives 6.9 mV at tt.
 
 Simulator
 ---------
@@ -148,27 +185,6 @@ Sine runs queued behind the DC runs
    minutes by the measured CPU times. It was stopped after 6 minutes. ``.ci/run`` now lets
    fourteen runs share the cores, and the sign-off of commit 8e976bf took 88 minutes.
 
-Output common mode lost in reset
-   With both integrators shorted differentially (virtual grounds together, feedback nodes
-   together), the input current still flows through the virtual-ground switch. The 70 mV it drops
-   there saturates the open-loop OTA, one output PMOS turns fully on, and the CMFB loses the
-   output common mode: 0.48 V at ss_cold in a 3 us sine run, 27 mV off 100 ns after release. A
-   third switch between the first-stage outputs keeps both output devices in their range, and the
-   same run then held 0.603 V in reset and within 7 mV after release.
-
-Current 200 ns into sleep
-   With the cut-off devices in place the sleep current after 10 ms at ff_hot was 1.0 uA, but the
-   read 200 ns into sleep gave 2.2 uA. Clamping AP and AN to VDD kicks both outputs up by about
-   0.2 V through Cc, and the floating outputs took microseconds to leak back, drawing current from
-   VCM and VDD meanwhile. Delaying the cut-off gates by an RC changed nothing. An NMOS from each
-   feedback node to VCM, on in sleep, brought the 200 ns read to the static value.
-
-Common-mode peaking in the first integrator
-   The closed-loop common-mode peaking of integ1 was 3.4 dB at tt and 4.6 dB at ss_cold, while its
-   phase margin read 97 to 103 degrees. The CMFB control node carries the gates of the two 18u x 2u
-   loads, and at 5 uA its pole fell near 17 MHz. At 10 uA in the CMFB the peaking is 2.1 dB at tt,
-   2.7 dB at ss_cold and 1.6 dB at ff_hot.
-
 Too-small timestep in reset
    With the DAC legs open in reset, the second wake-up of the DC bench stopped at ss_cold on a
    too-small timestep 1.8 ns after a rising clock edge: the latch was deciding from an input near
@@ -179,19 +195,3 @@ Too-small timestep in a sine run at ff_hot
    regeneration. The latch and its buffers had no wire loads in the schematic. With 1 to 2 fF on
    X1, X2, TS, LP, LN, D and DB, as the drawn latch will have, the quantizer bench gives the same
    decisions and delays, and hold margins 3 to 4 ps longer, at every corner.
-
-Sleep current with CLK running
-   With the quantizer's clock gated, a powerdown run with CLK running through sleep still drew
-   29 uA at ff_hot: the sequencer's twelve flip-flops take every edge while held in their clear.
-   Clocking them with CLK and EN brought it to 6.6 uA. The gate was taken out again while a
-   start-up failure at every crossed corner was chased, on the suspicion that the RTL's clear,
-   which acts on an edge of EN or of the gated clock, never ran with EN low from power-up. The
-   failure was the bench's (below), so that suspicion was never shown. The gate stays out until a
-   reset test covers EN held low from power-up with no clock edge, and the datasheet gives the
-   29 uA as the sleep current with CLK running.
-
-Start-up bench read its release during the ramp
-   The start-up bench took the first fall of integ_reset through half supply as the release.
-   integ_reset follows VDD up the ramp and wanders across that level there, so at every crossed
-   corner the bench read the release at 0.5 us, in the ramp, and reported 157 to 212 mV of
-   common-mode error. It now looks for the fall only after EN has risen, and gives 6.9 mV at tt.
