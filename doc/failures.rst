@@ -38,9 +38,9 @@ Power-down leakage at ff_hot
    0.20 uA into the quantizer and 0.05 uA into the DAC, and the VCM source delivered another
    0.95 uA. That current flows in through the input resistors and the closed reset switches and
    leaves through the integrators' wide output current sinks, whose threshold near 0.14 V at
-   ff_hot leaves them conducting with their gates at VSS. Not fixed yet: the row
-   powerdown_current stays open. Candidates are a stacked cut-off switch under each sink and
-   longer sink devices.
+   ff_hot leaves them conducting with their gates at VSS. A cut-off NMOS in series under every
+   sink and tail, and a reset that leaves no DC path from VCM to the outputs, brought a powerdown
+   run at ff_hot to 1.0 uA after 10 ms (the next notes have the read at 200 ns).
 
 Output common mode lost in reset
    With both integrators shorted differentially (virtual grounds together, feedback nodes
@@ -69,9 +69,9 @@ Sleep current with CLK running
    Clocking them with CLK and EN brought it to 6.6 uA. The gate was taken out again while a
    start-up failure at every crossed corner was chased, on the suspicion that the RTL's clear,
    which acts on an edge of EN or of the gated clock, never ran with EN low from power-up. The
-   failure was the bench's (below), so that suspicion was never shown. The gate stays out until a
-   reset test covers EN held low from power-up with no clock edge, and the datasheet gives the
-   29 uA as the sleep current with CLK running.
+   failure was the bench's (see Benches), so that suspicion was never shown. The gate stays out
+   until a reset test covers EN held low from power-up with no clock edge, and the README gives
+   the 29 uA as the sleep current with CLK running.
 
 Measurement
 -----------
