@@ -222,4 +222,5 @@ sign-off run is named.
      - Open. Free tracks beside VCMS and VCTRL and the CMFB at 10 uA brought it down from
        11.7 dB. The rest has to come from the CMFB, for example sense capacitors or a faster
        control node.
-     - rows ``integ1_peaking_cm`` and ``integ1_reset_peaking_cm`` on the extracted layout, pending
+     - rows ``integ1_peaking_cm`` and ``integ1_reset_peaking_cm`` on the schematic; the extracted
+       figures stand in the pending row ``integ1_extracted``

@@ -19,52 +19,47 @@ BIAS (IBIAS) feeds INTEG1, INTEG2 and QUANT     SEQ (CLK, EN, RSTCNT) -> bias_en
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) in the sign-off run of commit
-8e976bf in a clean clone (`.ci/run`, 88 minutes on 8 cores, SIGNOFF OPEN). Worst means the worst
-corner or sample. Rows marked open stand in `signoff/pending` with their reasons.
+The figures below come from single-bench `signoff sim` runs of commit 605a5ba on the schematic,
+one run per bench and corner, each in its own copy of the project (the DC bench without its
+mismatch samples). The whole sign-off of this commit was not run to its end: the last one, of
+commit 7c62d8a with the first integrator's layout key set, was stopped after 54 minutes (CPU
+budget below). The drawn first integrator's own configuration passed in that run. Rows marked open
+stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_typical, SNDR on transistors | at least 66 dB | 69.6 dB | tt | met |
-| function, SNDR on transistors | at least 66 dB | 62.4 dB (tt 69.6, ff_hot 66.5) | ss_cold | open |
-| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.32 %FS | ff_hot | met |
-| dc_mean_mismatch, 5 fixed seeds | at most 1.5 %FS | 0.41 %FS | tt, sample 3 | met |
-| wake_up, EN to DVALID | at most 2.0 us | 1.93 us (RSTCNT 120) | ss_cold | met |
-| wake_up_stretch | at most 1.0 us | 1.93 us at RSTCNT 120; 0.81 us at the default 48 in sequencer_tb (RTL, Icarus) | every corner | stretch, unmet |
-| power | at most 1.6 mW | 0.710 mW | tt | met |
-| powerdown_current | at most 2 uA | 2.24 uA, 200 ns into sleep (2.22 uA after 10 ms) | ff_hot | open |
-| input_noise, .noise estimate | at most 40 uVrms | 30.6 uVrms | ff_hot | met |
-| integ1_pm_dm / integ1_pm_cm | at least 45 deg | 49.8 / 95.9 deg | ff_hot | met |
-| integ2_pm_dm / integ2_pm_cm | at least 45 deg | 51.4 / 98.3 deg | ff_hot | met |
-| sequencer_bench | 0 errors | 0 | RTL, Icarus | met |
-| sequencer_reset | 0 unknown outputs | 0 | RTL, Icarus | met |
-| sndr, sndr_stretch, model_agreement | 66 dB, 69 dB, 0.5 %FS | no figure | model | open: the model is not built |
-| sequencer_route, _setup, _hold | 0, 0 ns, 0 ns | no figure | flow | open: the flow is not built |
-| sum_time_constant (own) | at most 1 ns | 0.23 ns | ff_hot | met |
-| sum_direct_weight (own), k0/2 against c1/a1 | 0.9 to 1.1 | 1.010 | ss_cold | met |
-| dac_symmetry (own), 1010 against 1100 | at most 300 ppm | 73 ppm | tt | met |
-| quantizer_decisions (own) | 0 errors | 0 | every corner | met |
-| quantizer_hold (own), latch hold past sampling | at least 0 ps | 612 ps | ff_hot | met |
+| Row | Limit | Figures tt / ss_cold / ff_hot | Status |
+|---|---|---|---|
+| function_typical, function: SNDR on transistors | at least 66 dB | {sndr} | {sndr_status} |
+| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | {dc} | met |
+| wake_up, EN to DVALID at the default count of 16 | at most 2.0 us (stretch 1.0 us) | {wake} | met |
+| power | at most 1.6 mW | {power} | met |
+| powerdown_current, 200 ns and 10 ms into sleep | at most 2 uA | {pd} (ff_hot) | met |
+| input_noise, .noise estimate | at most 40 uVrms | {noise} | met |
+| integ1_pm_dm / integ1_pm_cm | at least 45 deg | {pm1} | met |
+| integ2_pm_dm / integ2_pm_cm | at least 45 deg | {pm2} | met |
+| release_common_mode (own), 100 ns after release | at most 50 mV | {rel} | met |
+| startup_common_mode (own), after a 1 us VDD ramp | at most 50 mV | {start} | met |
+| integ1 peaking, differential / common mode (own) | at most 3 dB | {pk1} | met |
+| integ2 peaking, differential / common mode (own) | at most 3 dB | {pk2} | met |
+| integ2_swing_gain (own), at 0.25 V a side | at least 40 dB | {swing} | met |
+| bias_ib1 (own) | 9.5 to 10.5 uA | {ib1} | met |
+| dac_symmetry (own), driven by linsd_quant | at most 300 ppm | {dac} | met |
+| sndr, sndr_stretch, model_agreement | 66 dB, 69 dB, 0.5 %FS | no figure | open: the model is not built |
+| sequencer_route, _setup, _hold | 0, 0 ns, 0 ns | no figure | open: the flow is not built |
 
-Both planted faults were caught in the same run: sleep entry waiting for a clock edge by
-sequencer_bench (16 errors), and a doubled direct-path weight by sum_direct_weight (2.01).
+dc_mean_mismatch (five seeds at tt) was not run on this commit; the last figure, 0.41 %FS, comes
+from the sign-off of commit 8e976bf, before the reset and the loop changed. The sleep current with
+CLK running through sleep, a figure with no limit, is {clk} at ff_hot: the quantizer's clock
+stops with BIAS_EN, and the rest is the sequencer's flip-flops, which still take every edge.
 
-The modulator converts at every corner and meets the SNDR limit at tt and ff_hot. The quantizer
-has two matched flip-flops, one for each latch output, and each DAC leg takes one of them. An
-earlier single flip-flop gave Q a rising edge 67 ps (tt) to 92 ps (ss_cold) ahead of its falling
-edge, which lengthened every high DAC pulse and put the second harmonic at -58.4 dBc in the
-sign-off run of commit 6582f29 (`runs/function_typical/attempt2.txt`). In the
-tt record the second harmonic is now at -88 dBc and the third at -76 dBc
-(`runs/function_typical/attempt4.txt`, read from the bitstreams of `signoff sim` runs that gave
-the same figures as the sign-off run). At ss_cold the in-band bins that hold no harmonic give an
-SNR of 66.6 dB and the third harmonic is at -67.9 dBc, so `function` stays open there. The loop's
-SQNR at the small-RC end and the second integrator's swing are the causes that the next work
-addresses.
+The loop's resonator moved the SNDR at ss_cold from 62.4 dB to between 66.2 and 69.5 dB in the
+runs of `runs/function/attempt1.txt`. The noise near the band's edge changes by 2 to 3 dB between
+runs that differ only in step control, so a 2,048-bit record cannot show the row met with margin,
+and `function` stays open.
 
 ![Spectrum of the bitstream at tt](doc/img/sine_tt.png)
 
 The spectrum comes from the tt bitstream of the row function_typical in the sign-off run of commit
-8e976bf (schematic, 69.6 dB), plotted by `tools/plot_spectrum.py`.
+8e976bf (schematic, 69.6 dB, before the resonator), plotted by `tools/plot_spectrum.py`.
 
 ## Blocks
 
@@ -104,10 +99,10 @@ is kept for the nulling resistors.
 `make layout-png`). It reads every device's size from `spice/linsd_integ1.spice`. The input pair
 is common-centroid with dummies, C1, Cc, Rin and Rc are drawn as symmetric pairs, and the right
 half of each row is mirrored. The cell measures 144.8 um x 156.0 um (22,586 um2). DRC is clean,
-LVS matches and the extracted differential loop margin is at least 50.0 degrees
-(`signoff/integ1.toml`). Every bench of `signoff/linsd.toml` runs the extracted first integrator.
-Its common-mode loop peaks by 4.5 dB at ss_cold once extracted (2.7 dB on the schematic), which
-stands open in `signoff/pending`.
+LVS matches and the extracted differential loop margin is at least 50.0 degrees in the run of
+`signoff/integ1.toml` within the stopped sign-off of commit 7c62d8a. The benches of
+`signoff/linsd.toml` still run its schematic, and the extracted common-mode loop peaks by 4.5 dB
+at ss_cold (2.7 dB on the schematic). Both stand open in `signoff/pending`.
 
 ## Crossed corners
 
@@ -160,23 +155,22 @@ its limit, and then exits non-zero.
 
 ## CPU budget
 
-Measured with one ngspice thread on this machine (`runs/cpu_time.txt`, schematic), with four to
-nine simulations running at a time on 8 cores:
+CPU time with one ngspice thread a run on this machine, schematic, from `signoff sim` runs of this
+work with up to ten simulations side by side on 8 cores:
 
 | Bench | Simulated | CPU time |
 |---|---|---|
-| modulator_sine, tt | 2,144 cycles, 33.5 us | 4243 s (71 min) |
-| modulator_sine, ss_cold | 2,144 cycles, 33.5 us | 4397 s (73 min) |
-| modulator_dc, tt | two wake-ups, 11.8 us | 1284 s (21 min) |
-| powerdown, ff_hot | 0.5 us of conversion, 10 ms of sleep | 207 s |
+| modulator_sine, each corner | 2,109 cycles, 32.6 us | 72 to 76 min |
+| modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | about 21 min |
+| startup, each corner | 1 us ramp and the first wake-up, 1.7 us | 3 to 5 min |
+| powerdown, ff_hot | 0.5 us of conversion, 10 ms of sleep, 1.5 us with CLK running | about 6 min |
 
-A clock cycle costs about 210 timepoints at 3.6 Newton iterations each, and 88 % of the time goes
-into the PSP model's evaluation (`runs/tolerances.txt`). The step control that the latch needs
-(trtol 1) costs about 1.7 times the earlier trtol 7. The whole sign-off runs modulator_sine at
-three corners and modulator_dc at three corners and five mismatch samples at tt. With one run a
-core, signoff started the eight DC runs first and queued the sine runs behind them, which by
-the CPU times above would have taken the whole run to about 105 minutes, so `.ci/run` lets fourteen runs share the 8 cores
-and the sine runs start at once. The sign-off run
-of commit 8e976bf then took 5146 s for its benches and 35 s for its faults, and the whole
-`.ci/run` 88 minutes with 427 CPU-minutes of user time. `minutes` is 100 for modulator_sine and
-60 for modulator_dc.
+The whole sign-off runs modulator_sine at three corners and modulator_dc at three corners and five
+mismatch samples at tt. `.ci/run` lets fourteen runs share the 8 cores, so the three sine runs
+start at once, and runs the drawn first integrator's configuration beside the modulator's. The
+last whole run to finish, of commit 8e976bf, took 88 minutes. With the first integrator's layout
+key set, every bench ran about 1.5 times longer: in the sign-off of commit 7c62d8a the DC runs had
+used 32 CPU-minutes each and were not done after 54 minutes, and the sine runs were a third done,
+so the run was stopped. A 2,048-bit sine record costs about 210 timepoints a clock cycle, and the
+step control that the latch needs (trtol 1) is the price of its decisions
+(`runs/tolerances.txt`). `minutes` is 100 for modulator_sine and 60 for modulator_dc.
