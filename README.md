@@ -28,27 +28,27 @@ stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figures tt / ss_cold / ff_hot | Status |
 |---|---|---|---|
-| function_typical, function: SNDR on transistors | at least 66 dB | {sndr} | {sndr_status} |
-| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | {dc} | met |
-| wake_up, EN to DVALID at the default count of 16 | at most 2.0 us (stretch 1.0 us) | {wake} | met |
-| power | at most 1.6 mW | {power} | met |
-| powerdown_current, 200 ns and 10 ms into sleep | at most 2 uA | {pd} (ff_hot) | met |
-| input_noise, .noise estimate | at most 40 uVrms | {noise} | met |
-| integ1_pm_dm / integ1_pm_cm | at least 45 deg | {pm1} | met |
-| integ2_pm_dm / integ2_pm_cm | at least 45 deg | {pm2} | met |
-| release_common_mode (own), 100 ns after release | at most 50 mV | {rel} | met |
-| startup_common_mode (own), after a 1 us VDD ramp | at most 50 mV | {start} | met |
-| integ1 peaking, differential / common mode (own) | at most 3 dB | {pk1} | met |
-| integ2 peaking, differential / common mode (own) | at most 3 dB | {pk2} | met |
-| integ2_swing_gain (own), at 0.25 V a side | at least 40 dB | {swing} | met |
-| bias_ib1 (own) | 9.5 to 10.5 uA | {ib1} | met |
-| dac_symmetry (own), driven by linsd_quant | at most 300 ppm | {dac} | met |
+| function_typical, function: SNDR on transistors | at least 66 dB | 71.1 / 66.2 / 67.3 dB, from runs of commit a300f01 with the first integrator's wire loads (`runs/function/attempt1.txt`) | function_typical met; function open |
+| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.14 %FS / 0.04 %FS / 0.25 %FS | met |
+| wake_up, EN to DVALID at the default count of 16 | at most 2.0 us (stretch 1.0 us) | 0.31 us / 0.31 us / 0.31 us | met |
+| power | at most 1.6 mW | 0.646 / 0.538 / 0.750 mW, from the same runs | met |
+| powerdown_current, 200 ns and 10 ms into sleep | at most 2 uA | 0.96 / 0.94 uA (ff_hot) | met |
+| input_noise, .noise estimate | at most 40 uVrms | 29.2 uVrms / 24.3 uVrms / 33.4 uVrms | met |
+| integ1_pm_dm / integ1_pm_cm | at least 45 deg | 52.7, 101.0 deg / 51.6, 103.6 deg / 53.2, 98.3 deg | met |
+| integ2_pm_dm / integ2_pm_cm | at least 45 deg | 54.9, 107.8 deg / 54.8, 111.4 deg / 54.6, 104.4 deg | met |
+| release_common_mode (own), 100 ns after release | at most 50 mV | 6.2 mV / 2.7 mV / 13.1 mV | met |
+| startup_common_mode (own), after a 1 us VDD ramp | at most 50 mV | 6.9 mV / 11.1 mV / 13.1 mV | met |
+| integ1 peaking, differential / common mode (own) | at most 3 dB | 2.67, 1.95 dB / 2.72, 2.59 dB / 2.63, 1.47 dB | met |
+| integ2 peaking, differential / common mode (own) | at most 3 dB | 2.24, 0.42 dB / 2.21, 0.58 dB / 2.29, 0.31 dB | met |
+| integ2_swing_gain (own), at 0.25 V a side | at least 40 dB | 44.0 dB / 43.8 dB / 44.3 dB | met |
+| bias_ib1 (own) | 9.5 to 10.5 uA | 9.97 uA / 9.79 uA / 10.10 uA | met |
+| dac_symmetry (own), driven by linsd_quant | at most 300 ppm | 27 ppm / 95 ppm / 3 ppm | met |
 | sndr, sndr_stretch, model_agreement | 66 dB, 69 dB, 0.5 %FS | no figure | open: the model is not built |
 | sequencer_route, _setup, _hold | 0, 0 ns, 0 ns | no figure | open: the flow is not built |
 
 dc_mean_mismatch (five seeds at tt) was not run on this commit; the last figure, 0.41 %FS, comes
 from the sign-off of commit 8e976bf, before the reset and the loop changed. The sleep current with
-CLK running through sleep, a figure with no limit, is {clk} at ff_hot: the quantizer's clock
+CLK running through sleep, a figure with no limit, is 29.2 uA at ff_hot: the quantizer's clock
 stops with BIAS_EN, and the rest is the sequencer's flip-flops, which still take every edge.
 
 The loop's resonator moved the SNDR at ss_cold from 62.4 dB to between 66.2 and 69.5 dB in the
