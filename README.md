@@ -161,7 +161,7 @@ work with up to ten simulations side by side on 8 cores:
 | Bench | Simulated | CPU time |
 |---|---|---|
 | modulator_sine, each corner | 2,109 cycles, 32.6 us | 72 to 76 min |
-| modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | about 21 min |
+| modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | 21 to 30 min |
 | startup, each corner | 1 us ramp and the first wake-up, 1.7 us | 3 to 5 min |
 | powerdown, ff_hot | 0.5 us of conversion, 10 ms of sleep, 1.5 us with CLK running | about 6 min |
 
