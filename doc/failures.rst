@@ -195,3 +195,13 @@ Too-small timestep in a sine run at ff_hot
    regeneration. The latch and its buffers had no wire loads in the schematic. With 1 to 2 fF on
    X1, X2, TS, LP, LN, D and DB, as the drawn latch will have, the quantizer bench gives the same
    decisions and delays, and hold margins 3 to 4 ps longer, at every corner.
+
+Sign-off too slow on the extracted first integrator
+   With the first integrator's layout key set in ``signoff/linsd.toml``, every bench ran on its
+   extracted netlist and cost about 1.5 times as much: in the sign-off of commit 7c62d8a the DC
+   runs had used 32 CPU-minutes each, against about 21 on the schematic, and were not done after
+   54 minutes, so the run was stopped. The key was taken out again, and the models benches run the
+   schematic, which has lost its estimated wire loads because LVS of the drawn cell does not take
+   them. Not fixed yet: the extracted view needs a cheaper sine record or fewer timepoints a cycle
+   before it can run in every bench (``signoff/pending``, ``integ1_extracted``).
+
