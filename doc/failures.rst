@@ -118,6 +118,14 @@ Start-up bench read its release during the ramp
    corner the bench read the release at 0.5 us, in the ramp, and reported 157 to 212 mV of
    common-mode error. It now looks for the fall only after EN has risen, and gives 6.9 mV at tt.
 
+Planted sequencer fault refused by the cell mapper
+   In the same CI run the stuck-in-reset fault (``tests/faults/seq_stuck_in_reset.patch``) was
+   not counted as caught. Its build was ``make seq``, which also maps the RTL to kit cells, and
+   with integ_reset held high synthesis keeps no flop on CLK, so ``tools/seq_cells.py`` refused
+   the netlist and the build failed before ``sequencer_reset`` ran. The fault now builds only
+   the Icarus model that ``sequencer_reset`` needs, and the bench reports one failed wake and
+   one unknown output with the patch applied (a hand run in a patched copy).
+
 Simulator
 ---------
 
@@ -184,6 +192,15 @@ Sine runs queued behind the DC runs
    the three 70-minute sine runs behind them, so the whole run would have taken about 105
    minutes by the measured CPU times. It was stopped after 6 minutes. ``.ci/run`` now lets
    fourteen runs share the cores, and the sign-off of commit 8e976bf took 88 minutes.
+
+Sine run past its time-out in CI
+   In the CI run of commit fca3b14, fourteen sign-off runs shared the 8 cores, so each sine run
+   had a little over half a core. The sine run at tt had not finished after its 100 minutes and
+   gave no value, which failed ``function_typical``, ``function`` and ``power``, and the whole
+   run ended after 103 minutes. ``.ci/run`` still starts every run at once, but lowers every
+   ngspice run other than the three sine runs to nice 15, so each sine run keeps a core and the
+   DC runs and short benches share the other five. ``minutes`` for modulator_dc went from 60 to
+   100, since those runs now take longer in wall time.
 
 Too-small timestep in reset
    With the DAC legs open in reset, the second wake-up of the DC bench stopped at ss_cold on a
