@@ -53,10 +53,11 @@ ROWS = [
     ["tap", "XMOP", "XML2P", "XML1P", "XMKP", "tap", "XMPB", "XMPN", "XMC3", "XMC4", "XMKC",
      "XMKD", "XMKB", "tap", "XMIP", "XMRIP", "XMRGP", "XMRAP", "XMRXP", "tap", "XMKM", "XML1N",
      "XML2N", "XMON", "tap"],
-    ["XRSP", "XRCP", "XRIP", "XCCP", "XC1P", "XC1N", "XCCN", "XRIN", "XRCN", "XRSN"],
+    ["XRSP", "XRDP", "XRCP", "XRIP", "XCCP", "XC1P", "XC1N", "XCCN", "XRIN", "XRCN", "XRDN",
+     "XRSN"],
 ]
 PMOS_ROWS = {2}
-SPLIT_RESISTORS = {"XRSP", "XRSN"}    # drawn as two series halves to keep the row low
+SPLIT_RESISTORS = {"XRSP", "XRSN", "XRDP", "XRDN"}    # drawn as two series halves to keep the row low
 
 # The CMFB's sense node and its output node each keep a free track on both sides. Neighbouring
 # tracks coupled them by 12 fF to each other and 13 fF to VDUM, which raised the common-mode

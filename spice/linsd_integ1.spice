@@ -32,13 +32,19 @@ XMSN VOUTN NB SINKN VSS sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44
 * COMMON-MODE FEEDBACK
 * The control node carries the gates of the 18u x 2u loads. At 5 uA its pole fell near 17 MHz and
 * left the common-mode loop with 4.6 dB of closed-loop peaking at ss_cold, so it runs at 10 uA.
+* That pole still lies near 25 MHz, where the loop crosses. XRDP and XRDN halve the sense gain so
+* that the crossing falls well below it. They carry no differential signal and no current at
+* balance, and they also halve the sense node's resistance. With the loop gain halved, the diodes
+* were narrowed from 12u to keep the output common mode within 7 mV of VCM.
 XRSP VFBP VCMS VSS rppd w=0.5u l=78.5u ; 40 kOhm sense, light against the 9.2 kOhm load
 XRSN VFBN VCMS VSS rppd w=0.5u l=78.5u ; 40 kOhm sense
+XRDP VCMS VCM VSS rppd w=0.5u l=78.5u ; 40 kOhm, matched to the sense pair for a gain of exactly one half
+XRDN VCMS VCM VSS rppd w=0.5u l=78.5u ; 40 kOhm
 XMC1 VCTRL VCMS CTAIL VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gm/ID 16 at 10 uA, nmos for the 0.6 V common mode
 XMC2 VDUM VCM CTAIL VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to XMC1
 XMCT CTAIL NB CTAILS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=13.04u pd=9.52u ; 20 uA
-XMC3 VCTRL VCTRL VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; diode, 10 uA mirrored 1.5 times into XML2P and XML2N
-XMC4 VDUM VDUM VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; balances XMC3
+XMC3 VCTRL VCTRL VDD VDD sg13_lv_pmos w=11.5u l=2u ng=2 as=3.91p ad=2.185p ps=24.36u pd=12.26u ; diode, 10 uA mirrored 1.57 times, near what the pair leaves the loads at balance
+XMC4 VDUM VDUM VDD VDD sg13_lv_pmos w=11.5u l=2u ng=2 as=3.91p ad=2.185p ps=24.36u pd=12.26u ; balances XMC3
 
 * INTEGRATION AND COMPENSATION
 XC1P VGP XN cap_cmim w=32.22u l=32.22u ; C1 1.5625 pF, a1 = T/(Rin C1) = 0.5 with the 1 kOhm source
