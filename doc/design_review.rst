@@ -213,14 +213,17 @@ sign-off run is named.
        T network's noise gain raised ``in_uvrms`` at ff_hot from 30.6 to 33.2 uVrms.
      - ``runs/loop_coefficients.txt``; rows ``dc_mean``, ``input_noise`` and ``function``
    * - 26
-     - Found while drawing the first integrator: its common-mode closed-loop peaking is 2.7 dB at
+     - Found while drawing the first integrator: its common-mode closed-loop peaking was 2.7 dB at
        ss_cold on the schematic and 4.5 dB (tt 3.3) on the extracted layout, against the 3 dB own
-       row. The loop gain dips near 20 MHz, where the CMFB's sense node (20 kOhm from the sense
+       row. The loop gain dipped near 20 MHz, where the CMFB's sense node (20 kOhm from the sense
        resistors) and its control node set the phase. Scratch runs of the ss_cold loop deck with
        the extracted wiring capacitance taken out still gave 2.75 dB.
      - moderate
-     - Open. Free tracks beside VCMS and VCTRL and the CMFB at 10 uA brought it down from
-       11.7 dB. The rest has to come from the CMFB, for example sense capacitors or a faster
-       control node.
+     - Free tracks beside VCMS and VCTRL and the CMFB at 10 uA brought it down from 11.7 dB. The
+       rest was set by the control node, whose pole lies near 25 MHz, where the loop crossed. Two
+       40 kOhm rppd from the sense node to VCM halve the sense gain, so the crossing falls below
+       that pole, and the CMFB diodes went from 12u to 11.5u to hold the output common mode.
+       Extracted at commit 7410855, the peaking is 0.87 dB at ss_cold and 0.71 dB in reset
+       (Design failures, "Common-mode peaking of the drawn first integrator").
      - rows ``integ1_peaking_cm`` and ``integ1_reset_peaking_cm`` on the schematic; the extracted
        figures stand in the pending row ``integ1_extracted``

@@ -63,6 +63,40 @@ Common-mode peaking in the first integrator
    loads, and at 5 uA its pole fell near 17 MHz. At 10 uA in the CMFB the peaking is 2.1 dB at tt,
    2.7 dB at ss_cold and 1.6 dB at ff_hot.
 
+Common-mode peaking of the drawn first integrator
+   On the extracted layout of commit 82755d0 the common-mode closed-loop peaking of integ1 was 4.54
+   dB at ss_cold and 4.33 dB in reset, against 2.59 dB on the schematic. The common-mode loop gain
+   was 3 dB at 25 MHz with its phase at -145 degrees and dipped below 0 dB near 28 MHz. The path
+   through Cc lifted it above 0 dB again from 40 to 275 MHz, so the margin read at the last
+   crossing (109 degrees) did not show it. Node probes in a scratch copy of that run's deck put the
+   pole of the CMFB's control node near 25 MHz and that of its sense node near 250 MHz. Sense
+   capacitors can only cancel the smaller lag: ideal 30 fF and 60 fF across each sense resistor
+   gave 4.32 and 4.10 dB and raised the differential peaking from 2.82 to 2.99 dB. Halving the CMFB
+   gain moves the crossing below the control pole. A 1.5u CMFB pair did that in a scratch run (2.30
+   dB), but its tail left saturation at ss_cold. Two 40 kOhm rppd from the sense node to VCM now
+   halve the gain. They carry no differential signal and no current at balance. With the lower loop
+   gain the output common mode sat 20 mV above VCM at ff_hot, so the CMFB diodes went from 12u to
+   11.5u, and the loads now get close to the current that the input pair leaves them.
+
+   The figures below are from ``signoff sim`` of ``integ1_loop`` at commit 7410855, on the
+   schematic and on the extracted layout. The extracted runs used a scratch copy of the sign-off
+   configuration with the layout key of ``linsd_integ1`` added.
+
+   ==================================== ======= ======= =======
+   Figure                               tt      ss_cold ff_hot
+   ==================================== ======= ======= =======
+   CM peaking, extracted (dB)           0.60    0.87    0.41
+   CM peaking in reset, extracted (dB)  0.48    0.71    0.31
+   CM peaking, schematic (dB)           0.38    0.55    0.26
+   CM peaking in reset, schematic (dB)  0.27    0.42    0.18
+   DM phase margin, extracted (deg)     50.9    49.9    51.3
+   DM peaking, extracted (dB)           2.78    2.84    2.77
+   Output CM error in reset (mV)        1.3     5.3     7.2
+   ==================================== ======= ======= =======
+
+   The differential figures are those of commit 82755d0 within 0.15 deg and 0.02 dB at ss_cold.
+   The output common-mode error is the same on the schematic and the extracted layout.
+
 Sleep current with CLK running
    With the quantizer's clock gated, a powerdown run with CLK running through sleep still drew
    29 uA at ff_hot: the sequencer's twelve flip-flops take every edge while held in their clear.
