@@ -223,7 +223,7 @@ sign-off run is named.
        rest was set by the control node, whose pole lies near 25 MHz, where the loop crossed. Two
        40 kOhm rppd from the sense node to VCM halve the sense gain, so the crossing falls below
        that pole, and the CMFB diodes went from 12u to 11.5u to hold the output common mode.
-       Extracted at commit 7410855, the peaking is 0.87 dB at ss_cold and 0.71 dB in reset
+       Extracted at commit e5de9bc, the peaking is 0.87 dB at ss_cold and 0.71 dB in reset
        (Design failures, "Common-mode peaking of the drawn first integrator").
      - rows ``integ1_peaking_cm`` and ``integ1_reset_peaking_cm`` on the schematic; the extracted
        figures stand in the pending row ``integ1_extracted``

@@ -78,7 +78,7 @@ Common-mode peaking of the drawn first integrator
    gain the output common mode sat 20 mV above VCM at ff_hot, so the CMFB diodes went from 12u to
    11.5u, and the loads now get close to the current that the input pair leaves them.
 
-   The figures below are from ``signoff sim`` of ``integ1_loop`` at commit 7410855, on the
+   The figures below are from ``signoff sim`` of ``integ1_loop`` at commit e5de9bc, on the
    schematic and on the extracted layout. The extracted runs used a scratch copy of the sign-off
    configuration with the layout key of ``linsd_integ1`` added.
 

@@ -51,7 +51,10 @@ has 95 degrees of margin without them and they load the differential output.
 The margin hid a lightly damped pair, though: with the CMFB at 5 uA the pole of
 its control node, which carries the gates of both 18u x 2u loads, fell near
 17 MHz, and the common-mode loop peaked by 4.6 dB at ss_cold. The CMFB now runs
-at 10 uA, and its diode drives each load at 1.5 times its own current.
+at 10 uA, and its diode drives each load at about 1.57 times its own current.
+Once drawn, the loop still peaked by 4.5 dB at ss_cold, because the control
+node's pole lies near 25 MHz. Two 40 kOhm rppd from the sense node to VCM now
+halve the sense gain, so the common-mode loop crosses well below that pole.
 
 Power-down clamps pull the IB gate, the CMFB diodes and both first-stage outputs
 to VDD and the NMOS bias to VSS while EN is low, and a second NMOS in series
@@ -77,7 +80,9 @@ XML1P/N      6 / 2            5 uA    fixed part of the first-stage load
 XML2P/N      18 / 2, 3 f.     16 uA   CMFB-steered part of the load
 XMOP/N       60 / 0.25, 6 f.  110 uA  output stage, gm/ID 14.5
 XMSP/N       36 / 1, 18 f.    110 uA  output current sources
-XMC1, XMC2   2 / 0.5          5 uA    CMFB pair
+XMC1, XMC2   4 / 0.5          10 uA   CMFB pair
+XMC3, XMC4   11.5 / 2, 2 f.   10 uA   CMFB diodes
+XRDP/N       0.5 / 78.5               40 kOhm to VCM, halves the sense gain
 XC1P/N       32.22 x 32.22            C1 = 1.5625 pF, cmim
 XCCP/N       17.27 x 17.27            Cc = 0.45 pF, cmim
 XRCP/N       0.5 / 31.5               Rc = 450 Ohm, rsil
