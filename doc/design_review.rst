@@ -227,3 +227,16 @@ sign-off run is named.
        (Design failures, "Common-mode peaking of the drawn first integrator").
      - rows ``integ1_peaking_cm`` and ``integ1_reset_peaking_cm`` on the schematic; the extracted
        figures stand in the pending row ``integ1_extracted``
+   * - 27
+     - Found while closing ``function`` at ss_cold: the row's figure comes from one 2,048-bit
+       record, whose in-band noise sits mostly in the bins next to 500 kHz. In the behavioural
+       loop the figure of the old coefficients moves over about 9 dB with the start phase alone,
+       and feedback later than the ideal half period at RC x0.80, as the integrators' own phase
+       lag gives at ss_cold, lowers its median from 73.2 to 68.0 dB. The transistors gave 66.2 dB
+       there.
+     - serious (a locked row had no margin)
+     - k0 from 0.7 to 0.8 (the sum's direct path 84 kOhm), which lifts the late-feedback median at
+       x0.80 to 71.2 dB and costs 0.6 dB at x1.22. A longer record would narrow the spread but
+       costs CPU time that CI does not have, so the figure keeps its spread.
+     - ``runs/function/record_spread.txt`` (``tools/record_spread.py``); attempts 2 and 3 under
+       ``runs/function/``; row ``function``

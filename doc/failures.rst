@@ -57,6 +57,14 @@ Current 200 ns into sleep
    VCM and VDD meanwhile. Delaying the cut-off gates by an RC changed nothing. An NMOS from each
    feedback node to VCM, on in sleep, brought the 200 ns read to the static value.
 
+SNDR at ss_cold with late feedback
+   With the resonator, ``function`` gave 66.2 dB at ss_cold against 71.1 dB at tt
+   (``runs/function/attempt1.txt``). The quantizer's delay at ss_cold is only 0.37 ns, but the
+   behavioural loop reproduces that figure once the feedback comes at 0.64 of a period at RC x0.80,
+   which stands for the integrators' own phase lag there (``runs/function/record_spread.txt``).
+   A direct-path weight k0 of 0.8 instead of 0.7 makes up for the lag, and gave 74.5 dB at
+   ss_cold, 67.7 dB at tt and 67.3 dB at ff_hot (``runs/function/attempt2.txt``).
+
 Common-mode peaking in the first integrator
    The closed-loop common-mode peaking of integ1 was 3.4 dB at tt and 4.6 dB at ss_cold, while its
    phase margin read 97 to 103 degrees. The CMFB control node carries the gates of the two 18u x 2u
