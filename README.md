@@ -65,9 +65,9 @@ The spectrum comes from the tt bitstream of the row function_typical in the sign
 
 | Block | File | Contents |
 |---|---|---|
-| linsd_integ1 | `spice/linsd_integ1.spice` | Rin 19 kOhm, C1 1.5625 pF as the outer Miller capacitor, NMOS-input two-stage OTA, Cc 0.45 pF, shared Rc 450 Ohm, CMFB, differential reset switches, cut-off devices under every sink and tail, outputs held at VCM in sleep |
+| linsd_integ1 | `spice/linsd_integ1.spice` | Rin 19 kOhm, C1 1.5625 pF as the outer Miller capacitor, NMOS-input two-stage OTA, Cc 0.45 pF, shared Rc 450 Ohm, CMFB with its sense gain halved by 40 kOhm to VCM, differential reset switches, cut-off devices under every sink and tail, outputs held at VCM in sleep |
 | linsd_integ2 | `spice/linsd_integ2.spice` | the same structure with R2 57.1 kOhm and C2 0.78 pF |
-| linsd_sum | `spice/linsd_sum.spice` | rppd sum of 12, 9.8 and 96 kOhm for c1/a1, c2/(a1 a2) and k0/2 |
+| linsd_sum | `spice/linsd_sum.spice` | rppd sum of 12, 9.8 and 84 kOhm for c1/a1, c2/(a1 a2) and k0/2 |
 | linsd_reson | `spice/linsd_reson.spice` | 4.35 MOhm from x2 back to the first virtual ground, as rppd T networks, for the NTF zero |
 | linsd_quant | `spice/linsd_quant.spice` | preamplifier, StrongARM latch with a delayed reset, two matched flip-flops on the falling edge for Q and QB |
 | linsd_dac | `spice/linsd_dac.spice` | NRZ legs to VREFP and VREFN with 40 kOhm including the switch, the P leg on Q and the N leg on QB, direct-path tap, both legs open when disabled |
@@ -75,11 +75,13 @@ The spectrum comes from the tt bitstream of the row function_typical in the sign
 | linsd_seq | `rtl/linsd_seq.sv` | wake-up sequencer, run with the transistors through d_cosim and kit buffers |
 | linsd_top | `spice/linsd_top.spice` | wires the blocks for the benches, and is not a sign-off cell; kit gates run the quantizer's clock and the DAC only while BIAS_EN is high and integ_reset low |
 
-The loop coefficients are c1 = 1.4, c2 = 0.6 and k0 = 0.7 with a1 = 0.5 and a2 = 0.35. A
+The loop coefficients are c1 = 1.4, c2 = 0.6 and k0 = 0.8 with a1 = 0.5 and a2 = 0.35. A
 resonator of g = T/(Rg C1) = 2.3e-3 feeds x2 back to the first integrator and places the NTF
 zero near 290 kHz. A behavioural run over the RC spread (`runs/loop_coefficients.txt`, made by
-`tools/loopsim.py`) gives at least 70.7 dB of SQNR at -6 dBFS from x0.80 to x1.22, against
-67.3 dB without the resonator. The direct path is tapped from the DAC's switched node, which swings
+`tools/loopsim.py`) gives at least 68.7 dB of SQNR at -6 dBFS from x0.80 to x1.22, against
+67.3 dB without the resonator. With the ideal half-period feedback k0 = 0.7 would give 70.7 dB,
+but at ss_cold the integrators' phase lag makes the feedback later, and k0 = 0.8 holds the SQNR
+there (`runs/function/record_spread.txt`, made by `tools/record_spread.py`). The direct path is tapped from the DAC's switched node, which swings
 0.8 V against the 0.4 V full scale, so its weight in the sum is k0/2.
 
 In reset each integrator is shorted differentially (virtual grounds, first-stage outputs and
