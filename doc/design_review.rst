@@ -20,7 +20,7 @@ No limit was eased for any of them.
        limit-cycles, and no fixed coefficient set holds 66 dB over the range.
      - serious
      - Resistors that set time constants, full scale and the sum are rppd, which spreads RC from
-       x0.80 to x1.22. The coefficients c1 = 1.4, c2 = 0.6, k0 = 0.7 were chosen for that range.
+       x0.80 to x1.22. The coefficients c1 = 1.4, c2 = 0.6, k0 = 0.7 were chosen for that range (k0 is now 0.8, case 27).
      - ``runs/loop_coefficients.txt`` (behavioural run, ``tools/loopsim.py``); rows ``function``
        and ``sndr`` at every corner
    * - 2
