@@ -115,9 +115,9 @@ rather than mended:
 
 | Row | Limit | Figure | Crossing |
 |---|---|---|---|
-| integ1_peaking_dm | at most 3 dB | 3.57 dB (margin 46.7 deg) | ff, 1.32 V, -40 C |
-| integ2_peaking_dm | at most 3 dB | 3.16 dB (margin 49.0 deg) | ff, 1.32 V, -40 C |
-| integ2_swing_gain | at least 40 dB | 39.9 dB | ss, 1.08 V, 85 C |
+| integ1_peaking_dm | at most 3 dB | 3.50 dB (margin 47.4 deg) | ff, 1.32 V, -40 C |
+| integ2_peaking_dm | at most 3 dB | 3.15 dB (margin 49.1 deg) | ff, 1.32 V, -40 C |
+| integ2_swing_gain | at least 40 dB | 39.7 dB | ss, 1.08 V, 85 C |
 
 ## Ports of linsd_top
 
