@@ -19,47 +19,46 @@ BIAS (IBIAS) feeds INTEG1, INTEG2 and QUANT     SEQ (CLK, EN, RSTCNT) -> bias_en
 
 ## Results
 
-The figures below come from single-bench `signoff sim` runs of commit 605a5ba on the schematic,
-one run per bench and corner, each in its own copy of the project (the DC bench without its
-mismatch samples). The whole sign-off of this commit was not run to its end: the last one, of
-commit 7c62d8a with the first integrator's layout key set, was stopped after 54 minutes (CPU
-budget below). The drawn first integrator's own configuration passed in that run. Rows marked open
-stand in `signoff/pending` with their reasons.
+The figures below come from the whole sign-off of commit 4a3f479 (`.ci/run` on a clean clone,
+schematic; the first integrator's own configuration on its extracted layout), except the power at
+ss_cold and ff_hot, which the sign-off states at tt only and which come from the `signoff sim`
+runs of the same netlist in `runs/function/final.txt`. Rows marked open stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | Figures tt / ss_cold / ff_hot | Status |
 |---|---|---|---|
-| function_typical, function: SNDR on transistors | at least 66 dB | 71.1 / 66.2 / 67.3 dB, from runs of commit a300f01 with the first integrator's wire loads (`runs/function/attempt1.txt`) | function_typical met; function open |
-| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.14 %FS / 0.04 %FS / 0.25 %FS | met |
-| wake_up, EN to DVALID at the default count of 16 | at most 2.0 us (stretch 1.0 us) | 0.31 us / 0.31 us / 0.31 us | met |
-| power | at most 1.6 mW | 0.646 / 0.538 / 0.750 mW, from the same runs | met |
-| powerdown_current, 200 ns and 10 ms into sleep | at most 2 uA | 0.96 / 0.94 uA (ff_hot) | met |
-| input_noise, .noise estimate | at most 40 uVrms | 29.2 uVrms / 24.3 uVrms / 33.4 uVrms | met |
-| integ1_pm_dm / integ1_pm_cm | at least 45 deg | 52.7, 101.0 deg / 51.6, 103.6 deg / 53.2, 98.3 deg | met |
-| integ2_pm_dm / integ2_pm_cm | at least 45 deg | 54.9, 107.8 deg / 54.8, 111.4 deg / 54.6, 104.4 deg | met |
-| release_common_mode (own), 100 ns after release | at most 50 mV | 6.2 mV / 2.7 mV / 13.1 mV | met |
-| startup_common_mode (own), after a 1 us VDD ramp | at most 50 mV | 6.9 mV / 11.1 mV / 13.1 mV | met |
-| integ1 peaking, differential / common mode (own) | at most 3 dB | 2.67, 1.95 dB / 2.72, 2.59 dB / 2.63, 1.47 dB | met |
-| integ2 peaking, differential / common mode (own) | at most 3 dB | 2.24, 0.42 dB / 2.21, 0.58 dB / 2.29, 0.31 dB | met |
-| integ2_swing_gain (own), at 0.25 V a side | at least 40 dB | 44.0 dB / 43.8 dB / 44.3 dB | met |
-| bias_ib1 (own) | 9.5 to 10.5 uA | 9.97 uA / 9.79 uA / 10.10 uA | met |
-| dac_symmetry (own), driven by linsd_quant | at most 300 ppm | 27 ppm / 95 ppm / 3 ppm | met |
+| function_typical, function: SNDR on transistors | at least 66 dB | 76.4 / 71.6 / 67.1 dB | met |
+| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.16 / 0.05 / 0.26 %FS | met |
+| dc_mean_mismatch, five seeds at tt | at most 1.5 %FS | 0.23 to 0.44 %FS | met |
+| wake_up, EN to DVALID at the default count of 16 | at most 2.0 us (stretch 1.0 us) | 0.31 / 0.31 / 0.31 us | met |
+| power | at most 1.6 mW | 0.647 / 0.539 / 0.750 mW | met |
+| powerdown_current, 200 ns and 10 ms into sleep | at most 2 uA | 0.96 uA (ff_hot) | met |
+| input_noise, .noise estimate | at most 40 uVrms | 29.3 / 24.6 / 33.4 uVrms | met |
+| integ1_pm_dm / integ1_pm_cm | at least 45 deg | 52.7, 101.0 / 51.5, 103.7 / 53.2, 98.2 deg | met |
+| integ1 pm_dm, extracted (`signoff/integ1.toml`) | at least 45 deg | 50.9 / 49.9 / 51.3 deg | met |
+| integ2_pm_dm / integ2_pm_cm | at least 45 deg | 54.9, 107.8 / 54.9, 111.4 / 54.6, 104.4 deg | met |
+| release_common_mode (own), 100 ns after release | at most 50 mV | 5.8 / 4.2 / 13.0 mV | met |
+| startup_common_mode (own), after a 1 us VDD ramp | at most 50 mV | 6.4 / 5.5 / 12.9 mV | met |
+| integ1 peaking, differential / common mode (own) | at most 3 dB | 2.68, 0.38 / 2.73, 0.55 / 2.63, 0.26 dB | met |
+| integ2 peaking, differential / common mode (own) | at most 3 dB | 2.24, 0.42 / 2.20, 0.58 / 2.29, 0.31 dB | met |
+| integ2_swing_gain (own), at 0.25 V a side | at least 40 dB | 44.0 / 43.8 / 44.2 dB | met |
+| bias_ib1 (own) | 9.5 to 10.5 uA | 9.97 / 9.79 / 10.10 uA | met |
+| dac_symmetry (own), driven by linsd_quant | at most 300 ppm | 27 / 95 / 3 ppm | met |
 | sndr, sndr_stretch, model_agreement | 66 dB, 69 dB, 0.5 %FS | no figure | open: the model is not built |
 | sequencer_route, _setup, _hold | 0, 0 ns, 0 ns | no figure | open: the flow is not built |
 
-dc_mean_mismatch (five seeds at tt) was not run on this commit; the last figure, 0.41 %FS, comes
-from the sign-off of commit 8e976bf, before the reset and the loop changed. The sleep current with
-CLK running through sleep, a figure with no limit, is 29.2 uA at ff_hot: the quantizer's clock
-stops with BIAS_EN, and the rest is the sequencer's flip-flops, which still take every edge.
+The sleep current with CLK running through sleep, a figure with no limit, is 29.2 uA at ff_hot
+(a `signoff sim` run of commit 605a5ba): the quantizer's clock stops with BIAS_EN, and the rest is
+the sequencer's flip-flops, which still take every edge.
 
-The loop's resonator moved the SNDR at ss_cold from 62.4 dB to between 66.2 and 69.5 dB in the
-runs of `runs/function/attempt1.txt`. The noise near the band's edge changes by 2 to 3 dB between
-runs that differ only in step control, so a 2,048-bit record cannot show the row met with margin,
-and `function` stays open.
+The SNDR figure comes from one 2,048-bit record. In the behavioural loop the figure of one design
+moves over several dB with the start phase alone (`runs/function/record_spread.txt`), so the
+1.1 dB at ff_hot is a small margin. The records of the row are in `runs/function/`.
 
 ![Spectrum of the bitstream at tt](doc/img/sine_tt.png)
 
-The spectrum comes from the tt bitstream of the row function_typical in the sign-off run of commit
-8e976bf (schematic, 69.6 dB, before the resonator), plotted by `tools/plot_spectrum.py`.
+The spectrum comes from the tt bitstream of a `signoff sim` run of commit d746278 (schematic,
+76.4 dB), the netlist of the sign-off above, plotted by `tools/plot_spectrum.py`.
 
 ## Blocks
 
@@ -100,11 +99,15 @@ is kept for the nulling resistors.
 `layout/integ1.py` draws `linsd_integ1` with gdstk and the kit's PCells (`make layout`, plot by
 `make layout-png`). It reads every device's size from `spice/linsd_integ1.spice`. The input pair
 is common-centroid with dummies, C1, Cc, Rin and Rc are drawn as symmetric pairs, and the right
-half of each row is mirrored. The cell measures 144.8 um x 156.0 um (22,586 um2). DRC is clean,
-LVS matches and the extracted differential loop margin is at least 50.0 degrees in the run of
-`signoff/integ1.toml` within the stopped sign-off of commit 7c62d8a. The benches of
-`signoff/linsd.toml` still run its schematic, and the extracted common-mode loop peaks by 4.5 dB
-at ss_cold (2.7 dB on the schematic). Both stand open in `signoff/pending`.
+half of each row is mirrored. The cell measures 152.6 um x 157.0 um (23,955 um2). DRC is clean,
+LVS matches and the extracted differential loop margin is at least 49.9 degrees in the run of `signoff/integ1.toml`
+within the sign-off of commit 4a3f479. On the extracted layout the common-mode loop peaks by
+0.60, 0.87 and 0.41 dB at tt, ss_cold and ff_hot (0.38, 0.55 and 0.26 dB on the schematic), in
+single `signoff sim` runs of `integ1_loop` with the layout key at commit e5de9bc. The extracted
+differential peaking is 2.84 dB at ss_cold in those runs, against the 3 dB own row that the
+schematic meets with 2.73 dB. The benches of `signoff/linsd.toml` still run the schematic, which
+stands open in `signoff/pending`: with the layout key every bench costs about 1.5 times as much,
+and a sine record would no longer fit in the CI time.
 
 ## Crossed corners
 
@@ -149,7 +152,7 @@ make sine     # the modulator converting a -6 dBFS sine at typical; spectrum in 
 make test     # the tests
 ```
 
-`make sine` runs for about 70 minutes on one core. It draws the spectrum even when the SNDR misses
+`make sine` runs for about 60 minutes on one core. It draws the spectrum even when the SNDR misses
 its limit, and then exits non-zero.
 
 `.ci/run` builds everything, runs `make test`, then `signoff run` on each configuration in
@@ -157,22 +160,22 @@ its limit, and then exits non-zero.
 
 ## CPU budget
 
-CPU time with one ngspice thread a run on this machine, schematic, from `signoff sim` runs of this
-work with up to ten simulations side by side on 8 cores:
+Wall time of single `signoff sim` runs of commit d746278 on this 8-core machine, schematic, one
+ngspice thread a run, six to eight runs side by side (the sign-off options, trtol 2):
 
-| Bench | Simulated | CPU time |
+| Bench | Simulated | Wall time |
 |---|---|---|
-| modulator_sine, each corner | 2,109 cycles, 32.6 us | 72 to 76 min |
-| modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | 21 to 30 min |
-| startup, each corner | 1 us ramp and the first wake-up, 1.7 us | 3 to 5 min |
-| powerdown, ff_hot | 0.5 us of conversion, 10 ms of sleep, 1.5 us with CLK running | about 6 min |
+| modulator_sine, each corner | 2,109 cycles, 32.6 us | 61 to 67 min |
+| modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | 18 to 20 min |
+| startup, each corner | 1 us ramp and the first wake-up, 1.7 us | 2 to 2.5 min |
+| powerdown, ff_hot | 0.5 us of conversion, 10 ms of sleep, 1.5 us with CLK running | 6.7 min |
 
-The whole sign-off runs modulator_sine at three corners and modulator_dc at three corners and five
-mismatch samples at tt. `.ci/run` lets fourteen runs share the 8 cores, so the three sine runs
-start at once, and runs the drawn first integrator's configuration beside the modulator's. The
-last whole run to finish, of commit 8e976bf, took 88 minutes. With the first integrator's layout
-key set, every bench ran about 1.5 times longer: in the sign-off of commit 7c62d8a the DC runs had
-used 32 CPU-minutes each and were not done after 54 minutes, and the sine runs were a third done,
-so the run was stopped. A 2,048-bit sine record costs about 210 timepoints a clock cycle, and the
-step control that the latch needs (trtol 1) is the price of its decisions
-(`runs/tolerances.txt`). `minutes` is 100 for modulator_sine and 60 for modulator_dc.
+With trtol 1 the sine record took 91 to 99 minutes (`runs/function/attempt2.txt`), more than CI
+can give it, so the sign-off runs at trtol 2, which kept every latch decision of a reltol 1e-4
+reference in the short runs of `runs/tolerances.txt`. The whole sign-off runs modulator_sine at
+three corners and modulator_dc at three corners and five mismatch samples at tt. `.ci/run` starts
+every run at once and lowers all but the three sine runs to nice 15, so each sine run keeps a
+core and the rest share the other five. The whole `.ci/run` of commit 4a3f479 on a clean clone
+took 78 minutes. With the first integrator's layout key set, every bench ran about 1.5 times
+longer (sign-off of commit 7c62d8a, stopped after 54 minutes), so the key stays out of
+`signoff/linsd.toml`.
