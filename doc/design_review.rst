@@ -232,11 +232,13 @@ sign-off run is named.
        record, whose in-band noise sits mostly in the bins next to 500 kHz. In the behavioural
        loop the figure of the old coefficients moves over about 9 dB with the start phase alone,
        and feedback later than the ideal half period at RC x0.80, as the integrators' own phase
-       lag gives at ss_cold, lowers its median from 73.2 to 68.0 dB. The transistors gave 66.2 dB
-       there.
+       lag gives at ss_cold, lowers its median from 73.2 to 68.0 dB (model,
+       ``runs/function/record_spread.txt``). The schematic gave 66.2 dB there
+       (``runs/function/attempt1.txt``).
      - serious (a locked row had no margin)
-     - k0 from 0.7 to 0.8 (the sum's direct path 84 kOhm), which lifts the late-feedback median at
-       x0.80 to 71.2 dB and costs 0.6 dB at x1.22. A longer record would narrow the spread but
+     - k0 from 0.7 to 0.8 (the sum's direct path 84 kOhm), which lifts the model's late-feedback
+       median at x0.80 to 71.2 dB and costs 0.6 dB at x1.22. On the schematic the row then gave
+       76.4, 71.6 and 67.1 dB at tt, ss_cold and ff_hot (``runs/function/final.txt``). A longer record would narrow the spread but
        costs CPU time that CI does not have, so the figure keeps its spread.
      - ``runs/function/record_spread.txt`` (``tools/record_spread.py``); attempts 2 and 3 under
        ``runs/function/``; row ``function``

@@ -58,12 +58,13 @@ Current 200 ns into sleep
    feedback node to VCM, on in sleep, brought the 200 ns read to the static value.
 
 SNDR at ss_cold with late feedback
-   With the resonator, ``function`` gave 66.2 dB at ss_cold against 71.1 dB at tt
-   (``runs/function/attempt1.txt``). The quantizer's delay at ss_cold is only 0.37 ns, but the
+   With the resonator, ``function`` gave 66.2 dB at ss_cold against 71.1 dB at tt on the
+   schematic (``runs/function/attempt1.txt``). The quantizer's delay at ss_cold is only 0.37 ns, but the
    behavioural loop reproduces that figure once the feedback comes at 0.64 of a period at RC x0.80,
    which stands for the integrators' own phase lag there (``runs/function/record_spread.txt``).
-   A direct-path weight k0 of 0.8 instead of 0.7 makes up for the lag, and gave 74.5 dB at
-   ss_cold, 67.7 dB at tt and 67.3 dB at ff_hot (``runs/function/attempt2.txt``).
+   That figure comes from the behavioural model, not from transistors. A direct-path weight k0 of
+   0.8 instead of 0.7 makes up for the lag, and gave 74.5 dB at ss_cold, 67.7 dB at tt and
+   67.3 dB at ff_hot on the schematic (``runs/function/attempt2.txt``).
 
 Common-mode peaking in the first integrator
    The closed-loop common-mode peaking of integ1 was 3.4 dB at tt and 4.6 dB at ss_cold, while its
@@ -242,7 +243,11 @@ Sine run past its time-out in CI
    run ended after 103 minutes. ``.ci/run`` still starts every run at once, but lowers every
    ngspice run other than the three sine runs to nice 15, so each sine run keeps a core and the
    DC runs and short benches share the other five. ``minutes`` for modulator_dc went from 60 to
-   100, since those runs now take longer in wall time.
+   100, since those runs now take longer in wall time. Even with a core each, a sine record at
+   trtol 1 took 91 to 99 minutes (schematic, ``runs/function/attempt2.txt``), which leaves no room
+   in CI, so the sign-off moved to trtol 2. On a 3 us cut at ss_cold it gave the same 192 latch
+   decisions as reltol 1e-4 (``runs/tolerances.txt``), and a record then took 61 to 67 minutes
+   (``runs/function/final.txt``). The whole ``.ci/run`` of commit 4a3f479 took 78 minutes.
 
 Too-small timestep in reset
    With the DAC legs open in reset, the second wake-up of the DC bench stopped at ss_cold on a

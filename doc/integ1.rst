@@ -52,8 +52,9 @@ The margin hid a lightly damped pair, though: with the CMFB at 5 uA the pole of
 its control node, which carries the gates of both 18u x 2u loads, fell near
 17 MHz, and the common-mode loop peaked by 4.6 dB at ss_cold. The CMFB now runs
 at 10 uA, and its diode drives each load at about 1.57 times its own current.
-Once drawn, the loop still peaked by 4.5 dB at ss_cold, because the control
-node's pole lies near 25 MHz. Two 40 kOhm rppd from the sense node to VCM now
+Once drawn, the loop still peaked by 4.5 dB at ss_cold (extracted layout of
+commit 82755d0, ``signoff sim`` of ``integ1_loop``), because the control node's
+pole lies near 25 MHz. Two 40 kOhm rppd from the sense node to VCM now
 halve the sense gain, so the common-mode loop crosses well below that pole.
 
 Power-down clamps pull the IB gate, the CMFB diodes and both first-stage outputs

@@ -48,7 +48,7 @@ runs of the same netlist in `runs/function/final.txt`. Rows marked open stand in
 | sequencer_route, _setup, _hold | 0, 0 ns, 0 ns | no figure | open: the flow is not built |
 
 The sleep current with CLK running through sleep, a figure with no limit, is 29.2 uA at ff_hot
-(a `signoff sim` run of commit 605a5ba): the quantizer's clock stops with BIAS_EN, and the rest is
+(a `signoff sim` run of commit 605a5ba, schematic): the quantizer's clock stops with BIAS_EN, and the rest is
 the sequencer's flip-flops, which still take every edge.
 
 The SNDR figure comes from one 2,048-bit record. In the behavioural loop the figure of one design
