@@ -266,6 +266,10 @@ Sign-off too slow on the extracted first integrator
    runs had used 32 CPU-minutes each, against about 21 on the schematic, and were not done after
    54 minutes, so the run was stopped. The key was taken out again, and the models benches run the
    schematic, which has lost its estimated wire loads because LVS of the drawn cell does not take
-   them. Not fixed yet: the extracted view needs a cheaper sine record or fewer timepoints a cycle
-   before it can run in every bench (``signoff/pending``, ``integ1_extracted``).
+   them. A 4 us cut of the tt sine record, run once with each view, traced the cost: the same
+   timepoints and Newton iterations, but 125 MOS instances in the extracted first integrator (one
+   a finger, dummies too) against 41 in the schematic, and 1.53 times the CPU time
+   (``runs/extracted/README.txt``). Not fixed: the extracted view runs in the whole sign-off of
+   ``make extracted``, with its time-outs doubled, and not in CI (``signoff/pending``,
+   ``integ1_extracted``).
 
