@@ -225,8 +225,8 @@ sign-off run is named.
        that pole, and the CMFB diodes went from 12u to 11.5u to hold the output common mode.
        Extracted at commit e5de9bc, the peaking is 0.87 dB at ss_cold and 0.71 dB in reset
        (Design failures, "Common-mode peaking of the drawn first integrator").
-     - rows ``integ1_peaking_cm`` and ``integ1_reset_peaking_cm`` on the schematic; the extracted
-       figures stand in the pending row ``integ1_extracted``
+     - rows ``integ1_peaking_cm`` and ``integ1_reset_peaking_cm`` on the schematic, and on the
+       extracted layout in ``runs/extracted/signoff.txt`` (``make extracted``, commit 672c3c6)
    * - 27
      - Found while closing ``function`` at ss_cold: the row's figure comes from one 2,048-bit
        record, whose in-band noise sits mostly in the bins next to 500 kHz. In the behavioural

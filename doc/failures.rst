@@ -270,6 +270,7 @@ Sign-off too slow on the extracted first integrator
    timepoints and Newton iterations, but 125 MOS instances in the extracted first integrator (one
    a finger, dummies too) against 41 in the schematic, and 1.53 times the CPU time
    (``runs/extracted/README.txt``). Not fixed: the extracted view runs in the whole sign-off of
-   ``make extracted``, with its time-outs doubled, and not in CI (``signoff/pending``,
-   ``integ1_extracted``).
+   ``make extracted`` and not in CI (``signoff/pending``, ``integ1_extracted``). Its first run, of
+   commit 672c3c6, kept the sign-off's time-outs and cut the three sine records at 100 minutes,
+   so the configuration now doubles every time-out.
 

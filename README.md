@@ -100,14 +100,28 @@ is kept for the nulling resistors.
 `make layout-png`). It reads every device's size from `spice/linsd_integ1.spice`. The input pair
 is common-centroid with dummies, C1, Cc, Rin and Rc are drawn as symmetric pairs, and the right
 half of each row is mirrored. The cell measures 152.6 um x 157.0 um (23,955 um2). DRC is clean,
-LVS matches and the extracted differential loop margin is at least 49.9 degrees in the run of `signoff/integ1.toml`
-within the sign-off of commit 4a3f479. On the extracted layout the common-mode loop peaks by
-0.60, 0.87 and 0.41 dB at tt, ss_cold and ff_hot (0.38, 0.55 and 0.26 dB on the schematic), in
-single `signoff sim` runs of `integ1_loop` with the layout key at commit e5de9bc. The extracted
-differential peaking is 2.84 dB at ss_cold in those runs, against the 3 dB own row that the
-schematic meets with 2.73 dB. The benches of `signoff/linsd.toml` still run the schematic, which
-stands open in `signoff/pending`: with the layout key every bench costs about 1.5 times as much,
-and a sine record would no longer fit in the CI time.
+LVS matches and the extracted differential loop margin is at least 49.9 degrees in the run of
+`signoff/integ1.toml` within the sign-off of commit 4a3f479.
+
+The benches of `signoff/linsd.toml` run the schematic of the first integrator, which stands open in
+`signoff/pending`: with the layout key a cut of the sine record took 1.53 times the CPU time, and a
+sine record would no longer fit in the CI time (`runs/extracted/README.txt`). `make extracted`
+runs the whole sign-off with the extracted first integrator in every bench
+(`runs/extracted/linsd-extracted.toml`, every time-out doubled). Its run of commit 672c3c6
+(`runs/extracted/signoff.txt`) met every transistor row except the three that come from the sine
+record, whose runs it cut at their 100-minute time-out:
+
+| Row, extracted first integrator | Figures tt / ss_cold / ff_hot |
+|---|---|
+| dc_mean | 0.145 / 0.048 / 0.260 %FS |
+| dc_mean_mismatch, five seeds at tt | 0.16 to 0.45 %FS |
+| wake_up | 0.31 us at every corner |
+| powerdown_current (ff_hot) | 0.97 uA |
+| input_noise | 29.3 / 24.6 / 33.4 uVrms |
+| integ1 pm_dm / pm_cm | 50.9, 106.1 / 49.9, 109.1 / 51.3, 103.0 deg |
+| integ1 peaking, differential / common mode (own) | 2.78, 0.60 / 2.84, 0.87 / 2.77, 0.41 dB |
+| release / start-up common mode (own) | 5.9, 6.7 / 4.0, 6.7 / 13.0, 12.9 mV |
+| function, function_typical, power | no figure: sine runs cut at the time-out |
 
 ## Crossed corners
 
@@ -176,6 +190,6 @@ reference in the short runs of `runs/tolerances.txt`. The whole sign-off runs mo
 three corners and modulator_dc at three corners and five mismatch samples at tt. `.ci/run` starts
 every run at once and lowers all but the three sine runs to nice 15, so each sine run keeps a
 core and the rest share the other five. The whole `.ci/run` of commit 4a3f479 on a clean clone
-took 78 minutes. With the first integrator's layout key set, every bench ran about 1.5 times
-longer (sign-off of commit 7c62d8a, stopped after 54 minutes), so the key stays out of
-`signoff/linsd.toml`.
+took 78 minutes. With the first integrator's layout key set, a 4 us cut of the tt sine record took
+1.53 times the CPU time of the schematic (`runs/extracted/README.txt`), so the key stays out of
+`signoff/linsd.toml`, and `make extracted` runs that sign-off outside CI.
