@@ -274,3 +274,12 @@ Sign-off too slow on the extracted first integrator
    commit 672c3c6, kept the sign-off's time-outs and cut the three sine records at 100 minutes,
    so the configuration now doubles every time-out.
 
+Floating resistor bodies in the extracted first integrator
+   In the whole sign-off of ``make extracted`` (commit 672c3c6) the noise bench's operating point
+   at ss_cold converged only by ngspice's transient fallback, after gmin and source stepping
+   failed; on the schematic dynamic gmin converges at every corner. Cause: the extracted netlist
+   has twelve nodes joined only by capacitors, which carry the capacitance of the ten rppd and two
+   rsil resistor bodies (3.5 to 4.8 fF to VSS each) and float at DC. The noise figure matched the
+   schematic's within 0.01 %. Not fixed yet: the body capacitance belongs to the resistors'
+   terminals, and the extracted netlist is signoff's, so the fix needs a way to tie the bodies in
+   that this project has not found (``runs/extracted/README.txt``).

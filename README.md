@@ -123,6 +123,10 @@ record, whose runs it cut at their 100-minute time-out:
 | release / start-up common mode (own) | 5.9, 6.7 / 4.0, 6.7 / 13.0, 12.9 mV |
 | function, function_typical, power | no figure: sine runs cut at the time-out |
 
+In that run the noise bench's operating point at ss_cold converged only by ngspice's transient
+fallback, because the extracted resistor bodies float at DC (Design failures, "Floating resistor
+bodies in the extracted first integrator"); its noise figure is the schematic's within 0.01 %.
+
 ## Crossed corners
 
 `make crossings` runs each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C,
@@ -190,6 +194,8 @@ reference in the short runs of `runs/tolerances.txt`. The whole sign-off runs mo
 three corners and modulator_dc at three corners and five mismatch samples at tt. `.ci/run` starts
 every run at once and lowers all but the three sine runs to nice 15, so each sine run keeps a
 core and the rest share the other five. The whole `.ci/run` of commit 4a3f479 on a clean clone
-took 78 minutes. With the first integrator's layout key set, a 4 us cut of the tt sine record took
+took 78 minutes. That of commit ac03949 took 95 minutes, with 5 to 50 % steal time shown by `top`
+on this machine, and its sine runs used 79 to 81 CPU-minutes each: the margin to CI's 100 minutes
+is small on a loaded machine. With the first integrator's layout key set, a 4 us cut of the tt sine record took
 1.53 times the CPU time of the schematic (`runs/extracted/README.txt`), so the key stays out of
 `signoff/linsd.toml`, and `make extracted` runs that sign-off outside CI.
