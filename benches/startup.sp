@@ -16,8 +16,12 @@ XMIB1 ibref ibref vibias vibias sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68
 XMIB2 ibias ibref vibias vibias sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * INPUTS AT VCM
-rinp vcm vinp 1k
-rinn vcm vinn 1k
+* The hub's input sources sit at VCM through the bench's 1 kOhm, each its own source so that its
+* current during the ramp can be read.
+vvinp vinp_src 0 {vcm}
+vvinn vinn_src 0 {vcm}
+rinp vinp_src vinp 1k
+rinn vinn_src vinn 1k
 
 * CLOCK AND ENABLE
 * The bench's clock buffer runs from the full supply, so CLK is clean while VDD ramps.
@@ -41,10 +45,21 @@ cdvalid dvalid 0 20f
 
 .save v(vdd) v(vcm) v(en) v(dvalid) v(xdut.integ_reset)
 + v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
++ i(vvrefp) i(vvrefn) i(vvcm) i(vvinp) i(vvinn)
 .tran 1n {ten+(count+16)*period}
 
 .control
-run
+let alive_at = 1.1u
+set alive_node = xdut.integ_reset
+.include include/sequencer_alive.ctl
+
+* REFERENCE CURRENT DURING THE RAMP
+* From the start of the ramp until EN rises (tramp and ten above), no reference, VCM or input
+* may drive current into the unpowered chip through a forward junction.
+let peak_from = 0
+let peak_to = 1.2u
+.include include/reference_peak.ctl
+print peak_refp_ua peak_refn_ua peak_vcm_ua peak_inp_ua peak_inn_ua ref_peak_ua
 
 * COMMON MODE
 * Each integrator's output common mode at the end of reset and 100 ns after release.

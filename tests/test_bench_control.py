@@ -1,6 +1,6 @@
 import pytest
 
-from spice_control import include, run_deck
+from spice_control import ControlRunError, include, run_deck
 
 # Ideal stand-ins for the sources of include/supplies.sp, with their names and nodes.
 SUPPLIES = ["vvdd vdd 0 1.2", "vvcm vcm 0 0.6", "vvrefp vrefp 0 1.0", "vvrefn vrefn 0 0.2", "vvibias vibias 0 1.2"]
@@ -95,3 +95,42 @@ def test_isi_is_the_mean_difference_either_order(tmp_path, width_a, width_b):
 def test_isi_of_equal_patterns_is_zero(tmp_path):
     figures, _ = run_deck(tmp_path, isi_deck(10e-9, 10e-9))
     assert abs(figures["isi_ppm"]) < 1
+
+
+# PEAK REFERENCE CURRENT
+
+INPUTS = ["vvinp vinp 0 0.6", "vvinn vinn 0 0.6"]
+
+
+def peak_deck(refp_ua, inn_ua, window=(0, 1e-6)):
+    """Triangular current pulses of known height at 0.5 us: VREFP sources refp_ua, VREFN sinks
+    20 uA, VCM sources 5 uA, the inputs sink 3 uA and source inn_ua. A 500 uA pulse from VREFP at
+    1.5 us lies outside the window."""
+    def pulse(peak_ua, at=0.5e-6):
+        return f"pwl(0 0 {at - 0.1e-6} 0 {at} {peak_ua}u {at + 0.1e-6} 0)"
+    lines = ["peak reference current, known pulses"] + SUPPLIES + INPUTS + [
+        f"irefp vrefp 0 {pulse(refp_ua)}", f"ilate vrefp 0 {pulse(500, at=1.5e-6)}",
+        f"irefn 0 vrefn {pulse(20)}", f"icm vcm 0 {pulse(5)}",
+        f"iinp 0 vinp {pulse(3)}", f"iinn vinn 0 {pulse(inn_ua)}",
+        ".control", "tran 10n 2u",
+        f"let peak_from = {window[0]}", f"let peak_to = {window[1]}",
+        include("reference_peak.ctl"),
+        "print peak_refp_ua peak_refn_ua peak_vcm_ua peak_inp_ua peak_inn_ua ref_peak_ua",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("refp_ua, inn_ua", [(40.0, 30.0), (30.0, 40.0)])
+def test_reference_peak_takes_the_largest_source_either_order(tmp_path, refp_ua, inn_ua):
+    figures, _ = run_deck(tmp_path, peak_deck(refp_ua, inn_ua))
+    assert figures["peak_refp_ua"] == pytest.approx(refp_ua, rel=1e-3)
+    assert figures["peak_refn_ua"] == pytest.approx(20, rel=1e-3)
+    assert figures["peak_vcm_ua"] == pytest.approx(5, rel=1e-3)
+    assert figures["peak_inp_ua"] == pytest.approx(3, rel=1e-3)
+    assert figures["peak_inn_ua"] == pytest.approx(inn_ua, rel=1e-3)
+    assert figures["ref_peak_ua"] == pytest.approx(40, rel=1e-3)
+
+
+def test_reference_peak_window_without_points_fails(tmp_path):
+    with pytest.raises(ControlRunError):
+        run_deck(tmp_path, peak_deck(40.0, 30.0, window=(1.8051e-6, 1.8052e-6)))

@@ -41,6 +41,7 @@ def run_deck(run_dir, deck, extra):
     for name in [deck, "seq_wake_stimulus.spice"]:
         text = (CASES / name).read_text().replace("$ROOT", str(ROOT))
         (run_dir / name).write_text(text)
+    shutil.copy(ROOT / "benches" / "include" / "sequencer_alive.ctl", run_dir)
     for name, text in extra.items():
         (run_dir / name).write_text(text)
 
@@ -132,11 +133,29 @@ def check_sequence(time, wave):
     return problems
 
 
+def cosim_netlist(run_dir, vvp):
+    """The sequencer's cosimulation wrapper with its .vvp linked into the run folder.
+
+    ngspice lowercases the text of a .model line, so an absolute path with capitals names a file
+    that does not exist. The deck names a link in its own folder instead, as the sign-off runs do.
+    """
+    text = (ROOT / "spice" / "linsd_seq_cosim.spice").read_text()
+    assert "$ROOT/build/seq/linsd_seq.vvp" in text, "the cosimulation wrapper no longer names its .vvp"
+    (run_dir / "linsd_seq.vvp").symlink_to(vvp)
+    return text.replace("$ROOT/build/seq/linsd_seq.vvp", "./linsd_seq.vvp")
+
+
 def test_cosim_wake_and_sleep(tmp_path):
     assert VVP.is_file(), f"{VVP} missing, run make seq"
-    cosim = (ROOT / "spice" / "linsd_seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    cosim = cosim_netlist(tmp_path, VVP)
     time, wave = run_deck(tmp_path, "seq_cosim_wake.spice", {"linsd_seq_cosim.spice": cosim})
     assert check_sequence(time, wave) == []
+
+
+def test_cosim_without_its_vvp_stops(tmp_path):
+    cosim = cosim_netlist(tmp_path, tmp_path / "absent.vvp")
+    with pytest.raises(AssertionError, match="d_cosim has not loaded the sequencer"):
+        run_deck(tmp_path, "seq_cosim_wake.spice", {"linsd_seq_cosim.spice": cosim})
 
 
 def test_cells_wake_and_sleep(tmp_path):

@@ -8,10 +8,14 @@ linsd_seq through d_cosim: wake-up at RSTCNT=16 and sleep with CLK stopped
 XSEQ CLK EN RSTCNT0 RSTCNT1 RSTCNT2 RSTCNT3 RSTCNT4 RSTCNT5 RSTCNT6
 + BIAS_EN INTEG_RESET DVALID VDD VSS linsd_seq_cosim
 
+.tran 200p 360n
+
 .control
 set num_threads=1
-save v(CLK) v(EN) v(BIAS_EN) v(INTEG_RESET) v(DVALID)
-tran 200p 360n
+save v(VDD) v(CLK) v(EN) v(BIAS_EN) v(INTEG_RESET) v(DVALID)
+let alive_at = 5n
+set alive_node = integ_reset
+.include sequencer_alive.ctl
 wrdata seq_wake.txt v(CLK) v(EN) v(BIAS_EN) v(INTEG_RESET) v(DVALID)
 .endc
 
