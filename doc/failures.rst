@@ -57,6 +57,15 @@ Current 200 ns into sleep
    VCM and VDD meanwhile. Delaying the cut-off gates by an RC changed nothing. An NMOS from each
    feedback node to VCM, on in sleep, brought the 200 ns read to the static value.
 
+Reference current into an unpowered supply
+   The DAC's PMOS switches had their n-well on VDD and their sources on VREFP. Whenever VDD sat
+   below VREFP, the reference forward-biased that well: 8.3 mA from VREFP during the 1 us ramp of
+   the start-up bench at ss_cold (commit b6bc588 with the old well, schematic). The switches now
+   sit in an n-well on VREFP. The leg never rises above VREFP and the off gate sits at VDD, so
+   they still turn off. The largest current from a reference, VCM or an input over the ramp is
+   now 28.4 uA at ss_cold and 30.7 uA at ff_hot, most of it from VREFP through the PMOS switch,
+   which is on while VDD is low, and Rdac into the virtual ground.
+
 SNDR at ss_cold with late feedback
    With the resonator, ``function`` gave 66.2 dB at ss_cold against 71.1 dB at tt on the
    schematic (``runs/function/attempt1.txt``). The quantizer's delay at ss_cold is only 0.37 ns, but the
@@ -210,6 +219,16 @@ KLU in the power-down bench
 DAC bench stopped at an edge
    Gear at reltol = 1e-3 with a 10 ps largest step stopped on a too-small timestep at an edge
    of the DAC bench; with a 50 ps largest step it runs.
+
+Sequencer lost in a folder with capitals
+   ngspice lowercases a ``.model`` line, quoted strings included. The cosimulation test wrote the
+   absolute path of ``linsd_seq.vvp`` into the d_cosim model, so in a clone under a path with
+   capitals it named a file that does not exist. d_cosim then only warns ("Unable to open input
+   file"), the sequencer's outputs stay at zero and the run goes on. The test now links the .vvp
+   into its run folder and names the link, as signoff does for the benches. Every deck that runs
+   the cosimulated sequencer now stops in sleep, before EN rises, and quits with an error when
+   integ_reset is not high (``benches/include/sequencer_alive.ctl``). ``make test`` passed in a
+   fresh clone under ``/tmp/Caps/Linsd`` with an empty HOME (commit b6bc588).
 
 Too-small timesteps from trtol 7
    At ss_cold the sine bench stopped 6 ns after EN rose and the DC bench at 2.37 us. 10 aF and
