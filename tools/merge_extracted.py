@@ -58,16 +58,16 @@ def read_netlist(path):
     except OSError as error:
         raise NetlistError(f"cannot read {path}: {error.strerror}")
     lines = []
-    for number_, raw in enumerate(text.splitlines(), 1):
+    for line_number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
-                raise NetlistError(f"line {number_}: continuation with nothing before it")
+                raise NetlistError(f"line {line_number}: continuation with nothing before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
             continue
-        lines.append((number_, line))
+        lines.append((line_number, line))
 
     cell = {"name": None, "ports": [], "mos": [], "resistors": [], "capacitors": [],
             "wires": [], "ties": []}
@@ -295,9 +295,7 @@ class Layout:
             while not shapes.at_end():
                 shape = shapes.shape()
                 if shape.is_text():
-                    point = shape.text.trans.disp.to_dtype(self.dbu)
-                    point = shapes.dtrans() * self.db.DPoint(point.x, point.y) \
-                        if hasattr(shapes, "dtrans") else point
+                    point = shapes.dtrans() * shape.dtext.position()
                     net = self.probe(PIN_METALS[pin], point)
                     if net is not None:
                         self.labels.setdefault(net, set()).add(shape.text_string)
