@@ -269,10 +269,11 @@ Sign-off too slow on the extracted first integrator
    them. A 4 us cut of the tt sine record, run once with each view, traced the cost: the same
    timepoints and Newton iterations, but 125 MOS instances in the extracted first integrator (one
    a finger, dummies too) against 41 in the schematic, and 1.53 times the CPU time
-   (``runs/extracted/README.txt``). Not fixed: the extracted view runs in the whole sign-off of
-   ``make extracted`` and not in CI (``signoff/pending``, ``integ1_extracted``). Its first run, of
-   commit 672c3c6, kept the sign-off's time-outs and cut the three sine records at 100 minutes,
-   so the configuration now doubles every time-out.
+   (``runs/extracted/README.txt``). For a while the extracted view ran only in a whole sign-off
+   outside CI, whose run of commit 672c3c6 cut the three sine records at their 100-minute
+   time-out. Fixed by the project's own extraction, which merges Magic's parallel fingers the way
+   LVS merges them, drops the dummies and puts back the outer gate fringe that the kit's PSP
+   cards divide by ``ng``. The benches of ``signoff/linsd.toml`` now run it in CI.
 
 Floating resistor bodies in the extracted first integrator
    In the whole sign-off of ``make extracted`` (commit 672c3c6) the noise bench's operating point
@@ -280,6 +281,9 @@ Floating resistor bodies in the extracted first integrator
    failed; on the schematic dynamic gmin converges at every corner. Cause: the extracted netlist
    has twelve nodes joined only by capacitors, which carry the capacitance of the ten rppd and two
    rsil resistor bodies (3.5 to 4.8 fF to VSS each) and float at DC. The noise figure matched the
-   schematic's within 0.01 %. Not fixed yet: the body capacitance belongs to the resistors'
-   terminals, and the extracted netlist is signoff's, so the fix needs a way to tie the bodies in
-   that this project has not found (``runs/extracted/README.txt``).
+   schematic's within 0.01 %. Fixed in the project's own extraction (``tools/merge_extracted.py``),
+   which signoff accepts through the cell's ``extracted`` key. Each floating node is found on the
+   drawn layout by the corner that Magic's node name gives, matched to the resistor body drawn
+   there, and its capacitance is split half and half onto that resistor's two terminals. A node
+   that lies on no body, or on a body that matches no single resistor, stops the build. Magic's
+   own netlist, with the bodies floating, is still the one that ``signoff/integ1.toml`` signs off.

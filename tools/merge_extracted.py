@@ -196,18 +196,18 @@ def fringe_per_width(model, models_dir, pre_layout):
     if not re.fullmatch(r"[\s0-9.eE+\-*/()]*(?:(?:ng|pre_layout)[\s0-9.eE+\-*/()]*)*", expression):
         raise NetlistError(f"{path}: cfrw of {card} is '{expression}', which this tool cannot read")
     names = {"ng": 1.0, "pre_layout": 1.0 if pre_layout is None else pre_layout}
-    # The card divides by ng, so the value at ng = 1 is the fringe of one finger a metre of width.
+    # PSP takes cfrw for each micrometre of a finger's width, and the card divides it by ng.
     return eval(expression, {"__builtins__": {}}, names) / 1e-6
 
 
 def fringe_capacitors(merged, models_dir):
     capacitors = []
     for device in merged:
-        count = device["ng"]
-        if count < 2:
+        if len(device["fingers"]) < 2:
             continue
         per_width = fringe_per_width(device["model"], models_dir, device["pre_layout"])
-        missing = per_width * device["w"] * (1 - 1 / count)
+        apart = sum(finger["params"]["w"] / finger["params"].get("ng", 1) for finger in device["fingers"])
+        missing = per_width * (apart - device["w"] / device["ng"])
         if missing <= 0:
             continue
         drain, gate, source, _ = device["nodes"]
