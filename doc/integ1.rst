@@ -167,6 +167,35 @@ The rppd Rin makes its thermal noise in ``.noise`` (11.85 uVrms a side,
 4kTR of 19 kOhm). The OTA is over its 12 uVrms share at tt, and flicker noise
 of the pair and the loads still dominates below 100 kHz.
 
+Extracted view
+--------------
+
+Magic writes the drawn cell as one PSP instance a finger, dummies included (125
+instances against the schematic's 41), and the transient cost follows the
+count. The benches of the modulator therefore run our own extraction,
+``tools/merge_extracted.py``, which ``make all`` builds from Magic's netlist
+into ``build/extracted/linsd_integ1.merged.spice``. It makes these changes:
+
+- Fingers with the same gate, bulk, model and L, and the same drain and source
+  in either order, become one device with W, ng and the junction areas and
+  perimeters summed, as LVS merges them.
+- Dummies with every terminal on one net are dropped.
+- Every wiring capacitor is kept. The kit's cards divide the outer gate fringe
+  (``cfrw``) by ng, so each merged device gets the fringe back that its fingers
+  had apart, as capacitors from gate to drain and from gate to source.
+- The rppd and rsil bodies, which Magic leaves as nodes joined only by
+  capacitors, are found on the layout, and their capacitance is split half and
+  half onto their own resistor's terminals.
+
+signoff accepts it through the cell's ``extracted`` key after LVS against the
+schematic, and ``signoff/integ1.toml`` still signs the cell off on Magic's own
+netlist. With the bodies left floating, the merged netlist gives the loop
+margin of Magic's within 0.002 degree (``integ1_loop`` at tt, extracted layout,
+commit 1050051). With the bodies on their terminals, as built, the margins are
+0.14 to 0.18 degree lower and the common-mode peaking up to 0.06 dB higher,
+since the body capacitance now loads the sense and feedback nodes. Figures and
+the cost on a cut of the sine record are in ``runs/extracted/README.txt``.
+
 Not run yet
 -----------
 
