@@ -273,7 +273,8 @@ Sign-off too slow on the extracted first integrator
    outside CI, whose run of commit 672c3c6 cut the three sine records at their 100-minute
    time-out. Fixed by the project's own extraction, which merges Magic's parallel fingers the way
    LVS merges them, drops the dummies and puts back the outer gate fringe that the kit's PSP
-   cards divide by ``ng``. The benches of ``signoff/linsd.toml`` now run it in CI.
+   cards divide by ``ng``. The benches of ``signoff/linsd.toml`` now run it in CI, and the 4 us
+   cut takes 1.06 times the schematic's CPU time (``runs/extracted/README.txt``).
 
 Floating resistor bodies in the extracted first integrator
    In the whole sign-off of ``make extracted`` (commit 672c3c6) the noise bench's operating point
