@@ -288,3 +288,5 @@ Floating resistor bodies in the extracted first integrator
    there, and its capacitance is split half and half onto that resistor's two terminals. A node
    that lies on no body, or on a body that matches no single resistor, stops the build. Magic's
    own netlist, with the bodies floating, is still the one that ``signoff/integ1.toml`` signs off.
+   With it, the noise bench's operating point converges by dynamic gmin at ss_cold, tt and ff_hot
+   (``signoff sim`` runs of commit 1050051, extracted layout).
