@@ -66,6 +66,15 @@ SNDR at ss_cold with late feedback
    0.8 instead of 0.7 makes up for the lag, and gave 74.5 dB at ss_cold, 67.7 dB at tt and
    67.3 dB at ff_hot on the schematic (``runs/function/attempt2.txt``).
 
+Record spread at RC x1.22 below 68 dB
+   In the behavioural loop the sine record's 10th percentile at RC x1.22 is 66.8 dB with the
+   landed coefficients, and we looked for a set that gives 68 dB at both ends of the RC range
+   without losing the late-feedback median at x0.80, the swing of x2 or the DC error. None did,
+   so the set stays unchanged (``runs/loop/README.txt``, model figures from
+   ``tools/loop_search.py``). A resonator of g = 3.4e-3 gains 0.2 to 0.9 dB there, but raises the
+   DC error from 0.085 to 0.133 %FS and lowers the 2^15-bit SQNR at x0.80 from 72.2 to 69.8 dB.
+   With the DC error held, no set of the grids beat the landed one at x1.22 and kept the median.
+
 Common-mode peaking in the first integrator
    The closed-loop common-mode peaking of integ1 was 3.4 dB at tt and 4.6 dB at ss_cold, while its
    phase margin read 97 to 103 degrees. The CMFB control node carries the gates of the two 18u x 2u
