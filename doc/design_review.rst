@@ -26,7 +26,7 @@ No limit was eased for any of them.
    * - 2
      - A 274 kOhm rsil sum resistor puts a 23 ns pole on the sum node, and the loop diverges.
      - serious
-     - The sum is rppd (12, 14 and 96 kOhm), and its node time constant is held under 1 ns with
+     - The sum is rppd (now 12, 9.8 and 84 kOhm), and its node time constant is held under 1 ns with
        the preamplifier as load.
      - bench ``sum``, row ``sum_time_constant``; row ``function_typical``
    * - 3
