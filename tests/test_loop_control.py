@@ -85,7 +85,9 @@ def expected(ratio, grid=FREQUENCIES):
     reference = abs(ratio(grid[top]) / (1 + ratio(grid[top])))
     above = fine >= grid[top]
     closed = np.abs(values / (1 + values))[above] / reference
-    return fine[falling], 180 + phase[falling], 20 * math.log10(max(closed.max(), 1.0))
+    margin = 180 + phase[falling]
+    margin -= 360 * math.ceil((margin - 180) / 360)
+    return fine[falling], margin, 20 * math.log10(max(closed.max(), 1.0))
 
 
 def second_order_peak_db(zeta):
@@ -142,6 +144,23 @@ def test_margin_past_minus_180_reads_negative(tmp_path):
     assert figures["dm_found"] == 1
     assert figures["dm_pm"] == pytest.approx(margin, abs=0.3)
     assert figures["dm_ugf"] == pytest.approx(ugf, rel=0.01)
+
+
+def test_loop_starting_past_minus_180_reads_within_one_turn(tmp_path):
+    # Three poles at 1 and 2 kHz put the phase at -194.7 degrees at the sweep's first frequency,
+    # 10 kHz, whose principal value is +165.3. Two lead sections at 20 kHz bring it back to
+    # -113.8 degrees at the crossing near 295 kHz. Unwrapped from the first frequency, the
+    # crossing would read 426.2 degrees of margin.
+    sections = [("low", 1e3), ("low", 2e3), ("lead", 20e3), ("lead", 20e3)]
+    gain = 6e8
+    deck = loop_deck(gain / (2 * R), 1e3, sections, CM_GM, 2e6, margins("dm"))
+    figures, _ = run_deck(tmp_path, deck)
+    ugf, margin, _ = expected(return_ratio(gain, 1e3, sections))
+    assert ugf == pytest.approx(295e3, rel=0.01)
+    assert margin == pytest.approx(66.2, abs=0.1)
+    assert figures["dm_found"] == 1
+    assert figures["dm_ugf"] == pytest.approx(ugf, rel=0.01)
+    assert figures["dm_pm"] == pytest.approx(margin, abs=0.3)
 
 
 def test_band_pass_loop_reads_its_last_crossing(tmp_path):

@@ -11,12 +11,16 @@ let loop_pm_deg = -1
 
 * PHASE MARGIN
 * The phase is unwrapped from its principal value at the first frequency, so a loop that has
-* passed -180 degrees at its last crossing reads a negative margin.
+* passed -180 degrees at its last crossing reads a negative margin. The margin is then taken
+* within one turn, from -180 to 180 degrees. A loop that starts past -180 degrees, or a sharp
+* pole and zero pair between two frequencies of the sweep, shifts the unwrapped phase by a whole
+* turn, which would read a margin of 60 degrees as 420.
 let loop_phase = 180 / pi * cph(loop_gain)
 if (loop_peak_db gt 0) and (loop_db[loop_points - 1] lt 0)
   meas ac loop_ugf when loop_db=0 fall=last
   meas ac loop_phase_at_ugf find loop_phase at=loop_ugf
   let loop_pm_deg = 180 + loop_phase_at_ugf
+  let loop_pm_deg = loop_pm_deg - 360 * ceil((loop_pm_deg - 180) / 360)
   let loop_found = 1
 end
 
