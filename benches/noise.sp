@@ -14,7 +14,7 @@ linsd input-referred noise, loop held in one DAC state
 * 1 kOhm a side from the bench completes the 20 kOhm input resistor.
 rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
-* +0.4 V differential (full scale) balances the DAC held high, so the first integrator idles near VCM.
+* Near +0.4 V differential (full scale) balances the DAC held high. The search below trims it.
 vdiff vdiff 0 dc 0.4 ac 1
 einp vinp_src vcm vdiff 0 0.5
 einn vinn_src vcm vdiff 0 -0.5
@@ -39,15 +39,45 @@ cqbo qbo 0 25f
 * DC PATH
 * A noiseless 1 MOhm across the first integration capacitor holds the operating point. Its corner
 * near 100 kHz shapes signal and noise alike, so the input-referred density is unchanged. The
-* second integrator stays live: the resonator's feedback through the first sets its DC level.
+* second integrator stays live, and the resonator's feedback through the first sets its level.
 rdcp x1n vgp 1meg noisy=0
 rdcn x1p vgn 1meg noisy=0
 
-.noise v(x1p,x1n) vdiff dec 20 1k 500k
-
 .control
-run
-setplot noise2
+set num_threads=1
+
+* CENTRING SEARCH
+* x2 settles at about 217 times the input's residual imbalance, so at exactly 0.4 V the second
+* integrator rails. The input is trimmed by bisection until x2 sits near zero. A bracket that
+* does not hold the balance leaves x2 railed, and x2_op_v then fails its row.
+set low = 0.36
+set high = 0.44
+alter vdiff dc = $low
+op
+let x2 = v(x2p) - v(x2n)
+set lowsign = $&x2
+repeat 18
+  let middle = ($low + $high) / 2
+  set middle = $&middle
+  alter vdiff dc = $middle
+  op
+  let x2 = v(x2p) - v(x2n)
+  if x2 * $lowsign > 0
+    set low = $middle
+  else
+    set high = $middle
+  end
+end
+let trim = ($low + $high) / 2
+set trim = $&trim
+alter vdiff dc = $trim
+op
+let x2_op_v = abs(v(x2p) - v(x2n))
+let vin_trim_v = $trim
+print x2_op_v vin_trim_v
+
+* NOISE
+noise v(x1p,x1n) vdiff dec 20 1k 500k
 let in_uvrms = inoise_total*1e6
 print in_uvrms
 .endc
