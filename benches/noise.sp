@@ -48,32 +48,15 @@ set num_threads=1
 
 * CENTRING SEARCH
 * x2 settles at about 217 times the input's residual imbalance, so at exactly 0.4 V the second
-* integrator rails. The input is trimmed by bisection until x2 sits near zero. A bracket that
-* does not hold the balance leaves x2 railed, and x2_op_v then fails its row.
-set low = 0.36
-set high = 0.44
-alter vdiff dc = $low
-op
-let x2 = v(x2p) - v(x2n)
-set lowsign = $&x2
-repeat 18
-  let middle = ($low + $high) / 2
-  set middle = $&middle
-  alter vdiff dc = $middle
-  op
-  let x2 = v(x2p) - v(x2n)
-  if x2 * $lowsign > 0
-    set low = $middle
-  else
-    set high = $middle
-  end
-end
-let trim = ($low + $high) / 2
-set trim = $&trim
-alter vdiff dc = $trim
-op
-let x2_op_v = abs(v(x2p) - v(x2n))
-let vin_trim_v = $trim
+* integrator rails. The input is trimmed until x2 sits near zero.
+set centre_source = vdiff
+set centre_low = 0.36
+set centre_high = 0.44
+set centre_plus = x2p
+set centre_minus = x2n
+.include include/centre_search.ctl
+let x2_op_v = abs(centre_value)
+let vin_trim_v = $centre_input
 print x2_op_v vin_trim_v
 
 * NOISE
