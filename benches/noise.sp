@@ -60,7 +60,9 @@ let vin_trim_v = $centre_input
 print x2_op_v vin_trim_v
 
 * NOISE
-noise v(x1p,x1n) vdiff dec 20 1k 500k
+* ngspice integrates between analysis points only, and a decade sweep from 1 kHz stops short of
+* 500 kHz, so the sweep is linear and its last point lands on the band edge.
+noise v(x1p,x1n) vdiff lin 4991 1k 500k
 let in_uvrms = inoise_total*1e6
 print in_uvrms
 .endc
