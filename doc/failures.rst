@@ -116,6 +116,17 @@ Sleep current with CLK running
    until a reset test covers EN held low from power-up with no clock edge, and the README gives
    the 29 uA as the sleep current with CLK running.
 
+Resonator noise at the first virtual ground
+   The resonator's 4.35 MOhm was a T network with 100 kOhm arms, so the first virtual ground saw
+   the noise of about 102 kOhm, and the low resistance raised the OTA's noise gain. It took
+   6.4 uV a side at ff_hot (``runs/noise/breakdown_ff_hot_t_network_100k.txt``). The T network's
+   virtual-ground arm is now 1.1 MOhm, drawn as four segments so that the simulation carries its
+   spread capacitance (about 4 degrees of lag at 290 kHz), and the noise bench reads 28.2 / 23.7 /
+   32.3 uVrms against 30.2 / 25.4 / 34.5 before (schematic, ``runs/noise/attempts.txt``).
+   Not fixed: 32.3 uVrms at ff_hot still misses the 30 uVrms target. The first integrator's OTA
+   gives 17.9 uV of it, and every resize of the pair or the loads that reached the target cost
+   differential or common-mode margin, except one with Cc raised by 47 %, which is not drawn.
+
 Measurement
 -----------
 
@@ -168,6 +179,19 @@ Planted sequencer fault refused by the cell mapper
    the netlist and the build failed before ``sequencer_reset`` ran. The fault now builds only
    the Icarus model that ``sequencer_reset`` needs, and the bench reports one failed wake and
    one unknown output with the patch applied (a hand run in a patched copy).
+
+Second integrator railed in the noise bench
+   With the DAC held and the input at exactly 0.4 V, x2 settled at 217 times the residual
+   imbalance, 1.07 V differential at tt and 1.21 V at ff_hot, with integ2's output devices out of
+   saturation. The bench now trims the input by bisection (``benches/include/centre_search.ctl``)
+   until x2 sits within a millivolt of zero, and prints x2 there for its own row. Centred, ff_hot
+   read 33.69 uVrms instead of 33.44 (schematic, commit de29c5f).
+
+Noise band cut at 447 kHz
+   The noise analysis swept 20 points a decade from 1 kHz, whose last point below 500 kHz is
+   446.7 kHz, and ngspice integrates only between points, so the top tenth of the band was left
+   out. A linear sweep in 100 Hz steps now ends on 500 kHz, and raised ff_hot from 33.69 to
+   34.48 uVrms with the old resonator.
 
 Simulator
 ---------
