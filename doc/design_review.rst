@@ -167,8 +167,9 @@ sign-off run is named.
    * - 19
      - The noise bench held integ2 in reset, so its noise was missing.
      - moderate
-     - integ2 stays live. The resonator's feedback through the first integrator sets its DC level.
-     - ``noise`` at every corner
+     - integ2 stays live. The bench trims the input until x2 sits near zero, since the
+       resonator's feedback through the first integrator otherwise rails it.
+     - ``noise`` at every corner, row ``noise_x2_centred``
    * - 20
      - The bias mirror's outputs followed their drain voltage, and the input switch dropped 0.26 V
        at ss_cold.
@@ -208,9 +209,11 @@ sign-off run is named.
        T/(Rg C1) = 2.3e-3, places the NTF zero near 290 kHz. It adds a DC error, since the loop
        filter then has no pole at DC, and noise gain at the first integrator.
      - moderate
-     - Rg of 4.35 MOhm is a T network of rppd (two 100 kOhm arms and a 4.84 kOhm bridge a side).
-       The behavioural DC error is under 0.08 % FS at half scale over the RC range, and the
-       T network's noise gain raised ``in_uvrms`` at ff_hot from 30.6 to 33.2 uVrms.
+     - Rg of 4.35 MOhm is a T network of rppd. The behavioural DC error is under 0.08 % FS at
+       half scale over the RC range. The first T network (two 100 kOhm arms and a 4.84 kOhm
+       bridge a side) raised ``in_uvrms`` at ff_hot from 30.6 to 33.2 uVrms, and its
+       virtual-ground arm is now 1.1 MOhm (Design failures, "Resonator noise at the first
+       virtual ground").
      - ``runs/loop_coefficients.txt``; rows ``dc_mean``, ``input_noise`` and ``function``
    * - 26
      - Found while drawing the first integrator: its common-mode closed-loop peaking was 2.7 dB at
