@@ -93,7 +93,7 @@ def breakdown(spectra_text):
 
     Each source's output spectrum is divided by the gain and integrated here. ngspice's own
     input-referred totals take the gain at one end of each step, which reads high where the gain
-    falls, and its summary mislabels the sources of OSDI devices.
+    falls, and its summary gives wrong values for the sources of OSDI devices.
     """
     columns = spectra_columns(spectra_text)
     for name in ("onoise_spectrum", "inoise_spectrum"):
