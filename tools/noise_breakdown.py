@@ -92,8 +92,8 @@ def breakdown(spectra_text):
     """Input-referred total (V) and one row per device: name, V, share of the power, source shares.
 
     Each source's output spectrum is divided by the gain and integrated here. ngspice's own
-    input-referred totals take the gain at one end of each step, which reads high where the gain
-    falls, and its summary gives wrong values for the sources of OSDI devices.
+    input-referred totals move with the sweep's step where the gain changes fast, and its summary
+    gives wrong values for the sources of OSDI devices.
     """
     columns = spectra_columns(spectra_text)
     for name in ("onoise_spectrum", "inoise_spectrum"):
