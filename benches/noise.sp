@@ -14,7 +14,7 @@ linsd input-referred noise, loop held in one DAC state
 * 1 kOhm a side from the bench completes the 20 kOhm input resistor.
 rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
-* +0.4 V differential (full scale) balances the DAC held high, so the first integrator idles near VCM.
+* Near +0.4 V differential (full scale) balances the DAC held high. The search below trims it.
 vdiff vdiff 0 dc 0.4 ac 1
 einp vinp_src vcm vdiff 0 0.5
 einn vinn_src vcm vdiff 0 -0.5
@@ -39,15 +39,30 @@ cqbo qbo 0 25f
 * DC PATH
 * A noiseless 1 MOhm across the first integration capacitor holds the operating point. Its corner
 * near 100 kHz shapes signal and noise alike, so the input-referred density is unchanged. The
-* second integrator stays live: the resonator's feedback through the first sets its DC level.
+* second integrator stays live, and the resonator's feedback through the first sets its level.
 rdcp x1n vgp 1meg noisy=0
 rdcn x1p vgn 1meg noisy=0
 
-.noise v(x1p,x1n) vdiff dec 20 1k 500k
-
 .control
-run
-setplot noise2
+set num_threads=1
+
+* CENTRING SEARCH
+* x2 settles at about 217 times the input's residual imbalance, so at exactly 0.4 V the second
+* integrator rails. The input is trimmed until x2 sits near zero.
+set centre_source = vdiff
+set centre_low = 0.36
+set centre_high = 0.44
+set centre_plus = x2p
+set centre_minus = x2n
+.include include/centre_search.ctl
+let x2_op_v = abs(centre_value)
+let vin_trim_v = $centre_input
+print x2_op_v vin_trim_v
+
+* NOISE
+* ngspice integrates between analysis points only, and a decade sweep from 1 kHz stops short of
+* 500 kHz, so the sweep is linear and its last point lands on the band edge.
+noise v(x1p,x1n) vdiff lin 4991 1k 500k
 let in_uvrms = inoise_total*1e6
 print in_uvrms
 .endc
