@@ -148,6 +148,15 @@ Resonator noise at the first virtual ground
 Measurement
 -----------
 
+Loop margin a whole turn too high
+   With a wider input pair and a larger Cc in the first integrator (``runs/noise/f_cc21.diff``),
+   the schematic's differential loop gain at ff_hot started at +114.8 degrees at 10 kHz, on the
+   other branch of the phase, and ``loop_margin.ctl``, which unwraps the phase from its principal
+   value at the first frequency, read 414.5 degrees of margin. The row would have passed on that
+   figure. The margin is now taken within one turn, from -180 to 180 degrees, which reads 54.5
+   degrees there, and a known-answer loop that starts past -180 degrees covers it
+   (``tests/test_loop_control.py``).
+
 Hann window leaked DC into the band
    A bitstream of all ones read as a record with a tone, and a DC offset moved the SNDR of a
    test tone. ``numpy.hanning`` is the symmetric window, whose leakage of DC reaches past bin 1.
