@@ -211,8 +211,8 @@ sign-off run is named.
      - moderate
      - Rg of 4.35 MOhm is a T network of rppd. The behavioural DC error is under 0.08 % FS at
        half scale over the RC range. The first T network (two 100 kOhm arms and a 4.84 kOhm
-       bridge a side) raised ``in_uvrms`` at ff_hot from 30.6 to 33.2 uVrms, and its
-       virtual-ground arm is now 1.1 MOhm (Design failures, "Resonator noise at the first
+       bridge a side) raised ``in_uvrms`` at ff_hot from 30.6 to 33.2 uVrms. A 1.1 MOhm
+       virtual-ground arm was tried and not kept (Design failures, "Resonator noise at the first
        virtual ground").
      - ``runs/loop_coefficients.txt``; rows ``dc_mean``, ``input_noise`` and ``function``
    * - 26

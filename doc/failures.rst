@@ -135,15 +135,17 @@ Sleep current with CLK running
    the 29 uA as the sleep current with CLK running.
 
 Resonator noise at the first virtual ground
-   The resonator's 4.35 MOhm was a T network with 100 kOhm arms, so the first virtual ground saw
-   the noise of about 102 kOhm, and the low resistance raised the OTA's noise gain. It took
-   6.4 uV a side at ff_hot (``runs/noise/breakdown_ff_hot_t_network_100k.txt``). The T network's
-   virtual-ground arm is now 1.1 MOhm, drawn as four segments so that the simulation carries its
-   spread capacitance (about 4 degrees of lag at 290 kHz), and the noise bench reads 28.2 / 23.7 /
-   32.3 uVrms against 30.2 / 25.4 / 34.5 before (schematic, ``runs/noise/attempts.txt``).
-   Not fixed: 32.3 uVrms at ff_hot still misses the 30 uVrms target. The first integrator's OTA
-   gives 17.9 uV of it, and every resize of the pair or the loads that reached the target cost
-   differential or common-mode margin, except one with Cc raised by 47 %, which is not drawn.
+   The resonator's 4.35 MOhm is a T network with 100 kOhm arms, so the first virtual ground sees
+   the noise of about 102 kOhm, and the low resistance raises the OTA's noise gain. It takes
+   6.4 uV a side at ff_hot (``runs/noise/breakdown_ff_hot_t_network_100k.txt``). A T network
+   with a 1.1 MOhm virtual-ground arm, drawn as four segments so that the simulation carries its
+   spread capacitance, brought the noise bench to 28.2 / 23.7 / 32.3 uVrms against 30.2 / 25.4 /
+   34.5 (schematic, ``runs/noise/attempts.txt``). With that resonator the sine record on the
+   extracted first integrator gave 65.45 dB at ff_hot, and with the quieter OTA of
+   ``runs/noise/f_cc21.diff`` as well 63.66 dB, so ``function`` failed there
+   (``runs/function/extracted.txt``). Not fixed: the 100 kOhm T network stays, and the noise
+   misses the 30 uVrms target at ff_hot. The SQNR at ff_hot must gain margin before the noise
+   can be traded against it.
 
 Measurement
 -----------
