@@ -58,13 +58,13 @@ Current 200 ns into sleep
    feedback node to VCM, on in sleep, brought the 200 ns read to the static value.
 
 Reference current into an unpowered supply
-   The DAC's PMOS switches had their n-well on VDD and their sources on VREFP. Whenever VDD sat
-   below VREFP, the reference forward-biased that well: 8.3 mA from VREFP during the 1 us ramp of
-   the start-up bench at ss_cold (commit b6bc588 with the old well, schematic). The switches now
-   sit in an n-well on VREFP. The leg never rises above VREFP and the off gate sits at VDD, so
-   they still turn off. The largest current from a reference, VCM or an input over the ramp is
-   now 28.4 uA at ss_cold and 30.7 uA at ff_hot, most of it from VREFP through the PMOS switch,
-   which is on while VDD is low, and Rdac into the virtual ground.
+   The DAC's PMOS switches have their n-well on VDD and their sources on VREFP. Whenever VDD sits
+   below VREFP, the reference forward-biases that well: 8.3 mA from VREFP during the 1 us ramp of
+   the start-up bench at ss_cold (schematic). With the switches in an n-well on VREFP the largest
+   current from a reference, VCM or an input over the ramp was 28.4 uA at ss_cold and 30.7 uA at
+   ff_hot (commit b6bc588, schematic). Not fixed in the netlist: the change re-draws every sine
+   record, and the records on the extracted first integrator missed at ff_hot
+   (``runs/function/extracted.txt``), so it waits for a loop with margin there.
 
 SNDR at ss_cold with late feedback
    With the resonator, ``function`` gave 66.2 dB at ss_cold against 71.1 dB at tt on the

@@ -172,7 +172,7 @@ Extracted view
 
 Magic writes the drawn cell as one PSP instance a finger, dummies included (125
 instances against the schematic's 41), and the transient cost follows the
-count. The benches of the modulator therefore run our own extraction,
+count. We therefore built our own extraction,
 ``tools/merge_extracted.py``, which ``make all`` builds from Magic's netlist
 into ``build/extracted/linsd_integ1.merged.spice``. It makes these changes:
 
@@ -188,8 +188,9 @@ into ``build/extracted/linsd_integ1.merged.spice``. It makes these changes:
   half onto their own resistor's terminals.
 
 signoff accepts it through the cell's ``extracted`` key after LVS against the
-schematic, and ``signoff/integ1.toml`` still signs the cell off on Magic's own
-netlist. With the bodies left floating, the merged netlist gives the loop
+schematic. The modulator's benches do not use it yet, because the sine records
+on it missed at ff_hot (``runs/function/extracted.txt``), and
+``signoff/integ1.toml`` signs the cell off on Magic's own netlist. With the bodies left floating, the merged netlist gives the loop
 margin of Magic's within 0.002 degree (``integ1_loop`` at tt, extracted layout,
 commit 1050051). With the bodies on their terminals, as built, the margins are
 0.14 to 0.18 degree lower and the common-mode peaking up to 0.06 dB higher,
