@@ -50,10 +50,7 @@ cdvalid dvalid 0 20f
 .tran 1n {tstop}
 
 .control
-* EN first rises at ten1, 50 ns.
-let alive_at = 40n
-set alive_node = xdut.integ_reset
-.include include/sequencer_alive.ctl
+run
 
 * COMMON MODE AFTER RELEASE
 * Each integrator's output common mode 100 ns after integ_reset falls, worst of both wake-ups.
