@@ -269,10 +269,13 @@ Sequencer lost in a folder with capitals
    absolute path of ``linsd_seq.vvp`` into the d_cosim model, so in a clone under a path with
    capitals it named a file that does not exist. d_cosim then only warns ("Unable to open input
    file"), the sequencer's outputs stay at zero and the run goes on. The test now links the .vvp
-   into its run folder and names the link, as signoff does for the benches. Every deck that runs
-   the cosimulated sequencer now stops in sleep, before EN rises, and quits with an error when
-   integ_reset is not high (``benches/include/sequencer_alive.ctl``). ``make test`` passed in a
-   fresh clone under ``/tmp/Caps/Linsd`` with an empty HOME (commit b6bc588).
+   into its run folder and names the link, as signoff does for the benches, and signoff refuses
+   a bench whose .vvp is missing before ngspice starts. The start-up bench and the cosimulation
+   test stop in sleep, before EN rises, and quit with an error when integ_reset is not high
+   (``benches/include/sequencer_alive.ctl``), so a .vvp that exists but does not load fails them
+   too. The sine and DC benches do not stop yet: the stop adds a time point, which re-draws every
+   record (next note). ``make test`` passed in a fresh clone under ``/tmp/Caps/Linsd`` with an
+   empty HOME (commit b6bc588).
 
 Too-small timesteps from trtol 7
    At ss_cold the sine bench stopped 6 ns after EN rose and the DC bench at 2.37 us. 10 aF and
@@ -322,6 +325,18 @@ Too-small timestep in a sine run at ff_hot
    regeneration. The latch and its buffers had no wire loads in the schematic. With 1 to 2 fF on
    X1, X2, TS, LP, LN, D and DB, as the drawn latch will have, the quantizer bench gives the same
    decisions and delays, and hold margins 3 to 4 ps longer, at every corner.
+
+Too-small timestep in the sine record on the extracted first integrator
+   With every bench on the project's extraction of the first integrator, the DAC's switches in
+   an n-well on VREFP and the sine deck's stop in sleep, the ss_cold sine record of a whole
+   ``.ci/run`` (commit e8a9451, on a clean clone) stopped at 8.59 us on a timestep of 1.25e-21 s.
+   The same netlist's ff_hot record, run alone, gave 67.04 dB, and with the 1.1 MOhm resonator arm
+   the ss_cold record had run through (``runs/function/extracted.txt``). Any change to the
+   netlist or the deck's time points re-draws where the latch's regeneration meets the step
+   control, the knife edge of "Too-small timesteps from trtol 7". Not fixed: the sign-off keeps the
+   schematic first integrator, the DAC's well on VDD and the sine and DC decks as signed off
+   before, whose records run through, until the sine record can be run on the extracted
+   integrator at every corner.
 
 Sign-off too slow on the extracted first integrator
    With the first integrator's layout key set in ``signoff/linsd.toml``, every bench ran on its
