@@ -245,3 +245,60 @@ sign-off run is named.
        costs CPU time that CI does not have, so the figure keeps its spread.
      - ``runs/function/record_spread.txt`` (``tools/record_spread.py``); attempts 2 and 3 under
        ``runs/function/``; row ``function``
+
+Review of the corners and the drawn first integrator
+----------------------------------------------------
+
+The landed design, with every transistor row met at every corner on the schematic and the first
+integrator drawn, was read block by block with single-corner runs of scratch copies of its
+benches. Cases 28 to 31 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - With noise counted, the SNDR at ff_hot has no margin: the noiseless record gave 67.1 dB and
+       the noise bench 33.4 uVrms, together about 66.0 dB. The resonator's T network, with a
+       100 kOhm arm at the virtual ground, takes 12.4 uV of the noise, and the behavioural
+       record's 10th percentile at RC x1.22 is 66.8 dB.
+     - serious
+     - Partly fixed. The noise bench now integrates up to 500 kHz, which its decade sweep had cut
+       at 447 kHz. A 1.1 MOhm virtual-ground arm and a quieter OTA reached 29.8 uVrms at ff_hot,
+       but on the extracted first integrator the sine record then missed at ff_hot
+       (``runs/function/extracted.txt``), so the landed resonator and OTA stay and the noise
+       misses the 30 uVrms target at ff_hot. No coefficient set reached a 10th percentile of
+       68 dB at both ends of the RC range while keeping the late-feedback median and the DC error.
+       The best, 67.0 dB, is recorded in ``runs/loop/README.txt`` (model).
+     - rows ``input_noise`` and ``input_noise_target`` (pending); ``runs/noise/attempts.txt``;
+       ``runs/loop/README.txt``; the SNDR estimate with noise in the README
+   * - 29
+     - VREFP forward-biases the n-wells of the DAC's PMOS switches while VDD is below it: 13.65 mA
+       at tt during the 1 us ramp, 20.6 mA at ff_hot with VDD off.
+     - serious
+     - Shown and not landed. The start-up bench now reads the peak current from each reference,
+       VCM and both inputs over the ramp. With the switches in an n-well on VREFP it read 28.4 uA
+       at ss_cold and 30.7 uA at ff_hot (commit b6bc588), but the change re-draws every sine
+       record, and with it and the extracted first integrator the ss_cold record stopped on a
+       too-small timestep. The well stays on VDD for now.
+     - row ``startup_reference_current`` (pending)
+   * - 30
+     - The noise bench read with x2 railed, 1.07 V differential at tt and 1.21 V at ff_hot.
+     - moderate
+     - The bench trims the input by bisection until x2 sits within a millivolt of zero
+       (``benches/include/centre_search.ctl``) and prints x2 at the operating point.
+     - row ``noise_x2_centred``; ``tests/test_centre_control.py``
+   * - 31
+     - In a clone under a path with capitals, ngspice lowercased the d_cosim path to the
+       sequencer's .vvp, the sequencer's outputs stayed at zero and ``make test`` failed.
+     - moderate
+     - The cosimulation test links the .vvp into its run folder, as signoff does for the
+       benches, and signoff refuses a bench whose .vvp is missing. The start-up bench and the test
+       quit with an error when integ_reset is low in sleep. ``make test`` passed in a fresh clone
+       under ``/tmp/Caps/Linsd`` with an empty HOME (commit b6bc588).
+     - ``tests/test_seq_cosim.py`` (``test_cosim_without_its_vvp_stops``); ``startup``
