@@ -351,8 +351,10 @@ Sign-off too slow on the extracted first integrator
    outside CI, whose run of commit 672c3c6 cut the three sine records at their 100-minute
    time-out. Fixed by the project's own extraction, which merges Magic's parallel fingers the way
    LVS merges them, drops the dummies and puts back the outer gate fringe that the kit's PSP
-   cards divide by ``ng``. The benches of ``signoff/linsd.toml`` now run it in CI, and the 4 us
-   cut takes 1.06 times the schematic's CPU time (``runs/extracted/README.txt``).
+   cards divide by ``ng``. The 4 us cut takes 1.06 times the schematic's CPU time on it
+   (``runs/extracted/README.txt``). The benches of ``signoff/linsd.toml`` do not run it yet
+   ("Too-small timestep in the sine record on the extracted first
+   integrator").
 
 Floating resistor bodies in the extracted first integrator
    In the whole sign-off of ``make extracted`` (commit 672c3c6) the noise bench's operating point
@@ -366,5 +368,5 @@ Floating resistor bodies in the extracted first integrator
    there, and its capacitance is split half and half onto that resistor's two terminals. A node
    that lies on no body, or on a body that matches no single resistor, stops the build. Magic's
    own netlist, with the bodies floating, is still the one that ``signoff/integ1.toml`` signs off.
-   With it, the noise bench's operating point converges by dynamic gmin at ss_cold, tt and ff_hot
+   With the project's netlist, the noise bench's operating point converges by dynamic gmin at ss_cold, tt and ff_hot
    (``signoff sim`` runs of commit 1050051, extracted layout).

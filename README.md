@@ -19,7 +19,7 @@ BIAS (IBIAS) feeds INTEG1, INTEG2 and QUANT     SEQ (CLK, EN, RSTCNT) -> bias_en
 
 ## Results
 
-The figures below come from the whole sign-off of commit 4a3f479 (`.ci/run` on a clean clone,
+The figures below come from the whole sign-off of commit {{commit}} (`.ci/run` on a clean clone,
 schematic; the first integrator's own configuration on its extracted layout), except the power at
 ss_cold and ff_hot, which the sign-off states at tt only and which come from the `signoff sim`
 runs of the same netlist in `runs/function/final.txt`. Rows marked open stand in
@@ -27,33 +27,24 @@ runs of the same netlist in `runs/function/final.txt`. Rows marked open stand in
 
 | Row | Limit | Figures tt / ss_cold / ff_hot | Status |
 |---|---|---|---|
-| function_typical, function: SNDR on transistors | at least 66 dB | 76.4 / 71.6 / 67.1 dB | met |
-| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.16 / 0.05 / 0.26 %FS | met |
-| dc_mean_mismatch, five seeds at tt | at most 1.5 %FS | 0.23 to 0.44 %FS | met |
-| wake_up, EN to DVALID at the default count of 16 | at most 2.0 us (stretch 1.0 us) | 0.31 / 0.31 / 0.31 us | met |
-| power | at most 1.6 mW | 0.647 / 0.539 / 0.750 mW | met |
-| powerdown_current, 200 ns and 10 ms into sleep | at most 2 uA | 0.96 uA (ff_hot) | met |
-| input_noise, .noise estimate | at most 40 uVrms | 29.3 / 24.6 / 33.4 uVrms | met |
-| integ1_pm_dm / integ1_pm_cm | at least 45 deg | 52.7, 101.0 / 51.5, 103.7 / 53.2, 98.2 deg | met |
-| integ1 pm_dm, extracted (`signoff/integ1.toml`) | at least 45 deg | 50.9 / 49.9 / 51.3 deg | met |
-| integ2_pm_dm / integ2_pm_cm | at least 45 deg | 54.9, 107.8 / 54.9, 111.4 / 54.6, 104.4 deg | met |
-| release_common_mode (own), 100 ns after release | at most 50 mV | 5.8 / 4.2 / 13.0 mV | met |
-| startup_common_mode (own), after a 1 us VDD ramp | at most 50 mV | 6.4 / 5.5 / 12.9 mV | met |
-| integ1 peaking, differential / common mode (own) | at most 3 dB | 2.68, 0.38 / 2.73, 0.55 / 2.63, 0.26 dB | met |
-| integ2 peaking, differential / common mode (own) | at most 3 dB | 2.24, 0.42 / 2.20, 0.58 / 2.29, 0.31 dB | met |
-| integ2_swing_gain (own), at 0.25 V a side | at least 40 dB | 44.0 / 43.8 / 44.2 dB | met |
-| bias_ib1 (own) | 9.5 to 10.5 uA | 9.97 / 9.79 / 10.10 uA | met |
-| dac_symmetry (own), driven by linsd_quant | at most 300 ppm | 27 / 95 / 3 ppm | met |
-| sndr, sndr_stretch, model_agreement | 66 dB, 69 dB, 0.5 %FS | no figure | open: the model is not built |
-| sequencer_route, _setup, _hold | 0, 0 ns, 0 ns | no figure | open: the flow is not built |
+{{rows}}
 
 The sleep current with CLK running through sleep, a figure with no limit, is 29.2 uA at ff_hot
 (a `signoff sim` run of commit 605a5ba, schematic): the quantizer's clock stops with BIAS_EN, and the rest is
 the sequencer's flip-flops, which still take every edge.
 
-The SNDR figure comes from one 2,048-bit record. In the behavioural loop the figure of one design
-moves over several dB with the start phase alone (`runs/function/record_spread.txt`), so the
-1.1 dB at ff_hot is a small margin. The records of the row are in `runs/function/`.
+The SNDR figure comes from one 2,048-bit record with no device noise. In the behavioural loop the
+figure of one design moves over several dB with the start phase alone
+(`runs/function/record_spread.txt`), and its 10th percentile at RC x1.22, the ff_hot end, is
+66.8 dB. We want 68 dB at both ends of the RC range. No coefficient set found in
+`runs/loop/README.txt` reaches it while keeping the late-feedback median at x0.80 and the DC error,
+and the best reaches 67.0 dB (model). The 1.1 dB at ff_hot is a small margin, and the records of
+the row are in `runs/function/`.
+
+With the noise bench's figure added in power to the noiseless record, the SNDR estimate is
+{{est}} dB at tt / ss_cold / ff_hot. It is an estimate from two benches of the sign-off above
+(`modulator_sine` and `noise`, schematic), not a simulation with noise. At ff_hot it falls
+below the specification's 66 dB, which the loop model's `sndr` row will judge once it is built.
 
 ![Spectrum of the bitstream at tt](doc/img/sine_tt.png)
 
@@ -100,32 +91,31 @@ is kept for the nulling resistors.
 `make layout-png`). It reads every device's size from `spice/linsd_integ1.spice`. The input pair
 is common-centroid with dummies, C1, Cc, Rin and Rc are drawn as symmetric pairs, and the right
 half of each row is mirrored. The cell measures 152.6 um x 157.0 um (23,955 um2). DRC is clean,
-LVS matches and the extracted differential loop margin is at least 49.9 degrees in the run of
-`signoff/integ1.toml` within the sign-off of commit 4a3f479.
+LVS matches and the differential loop margin on Magic's extracted netlist is at least
+{{integ1_pm_min}} degrees in the run of `signoff/integ1.toml` within the sign-off above.
 
-The benches of `signoff/linsd.toml` run the schematic of the first integrator, which stands open in
-`signoff/pending`: with the layout key a cut of the sine record took 1.53 times the CPU time, and a
-sine record would no longer fit in the CI time (`runs/extracted/README.txt`). `make extracted`
-runs the whole sign-off with the extracted first integrator in every bench
-(`runs/extracted/linsd-extracted.toml`, every time-out doubled). Its run of commit 672c3c6
-(`runs/extracted/signoff.txt`) met every transistor row except the three that come from the sine
-record, whose runs it cut at their 100-minute time-out:
+`make all` also builds the project's own extraction of the cell,
+`build/extracted/linsd_integ1.merged.spice`, with `tools/merge_extracted.py`. Magic writes one
+PSP instance a finger, 125 with the dummies against 41 in the schematic, and a sine record on it
+cost 1.45 times the schematic's CPU time. The project's netlist merges the fingers as LVS merges
+them, drops the shorted dummies, keeps every wiring capacitor, puts back the outer gate fringe
+that the kit's cards divide by ng, and moves each resistor body's capacitance onto its own
+resistor's terminals, so that no node floats at DC (`doc/integ1.rst`, section Extracted view).
+signoff accepts it after LVS against the schematic. On a 4 us cut of the tt sine record it costs
+1.06 times the schematic, and it takes the same decisions as Magic's netlist but for one
+swapped pair (`runs/extracted/README.txt`, extracted layout, commit 1050051):
 
-| Row, extracted first integrator | Figures tt / ss_cold / ff_hot |
-|---|---|
-| dc_mean | 0.145 / 0.048 / 0.260 %FS |
-| dc_mean_mismatch, five seeds at tt | 0.16 to 0.45 %FS |
-| wake_up | 0.31 us at every corner |
-| powerdown_current (ff_hot) | 0.97 uA |
-| input_noise | 29.3 / 24.6 / 33.4 uVrms |
-| integ1 pm_dm / pm_cm | 50.9, 106.1 / 49.9, 109.1 / 51.3, 103.0 deg |
-| integ1 peaking, differential / common mode (own) | 2.78, 0.60 / 2.84, 0.87 / 2.77, 0.41 dB |
-| release / start-up common mode (own) | 5.9, 6.7 / 4.0, 6.7 / 13.0, 12.9 mV |
-| function, function_typical, power | no figure: sine runs cut at the time-out |
+| integ1_loop pm_dm, extracted layout, commit 1050051 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Magic's netlist (`signoff/integ1.toml`) | 50.86 | 49.91 | 51.31 deg |
+| project's netlist (`signoff/linsd.toml` with the cell's extracted key) | 50.70 | 49.77 | 51.13 deg |
 
-In that run the noise bench's operating point at ss_cold converged only by ngspice's transient
-fallback, because the extracted resistor bodies float at DC (Design failures, "Floating resistor
-bodies in the extracted first integrator"); its noise figure is the schematic's within 0.01 %.
+The benches of `signoff/linsd.toml` still run the schematic of the first integrator, which stands
+open in `signoff/pending`. With the extraction in every bench, the sine record missed at ff_hot
+with a quieter resonator (65.45 dB) and stopped on a too-small timestep at ss_cold with the
+landed one, whose ff_hot record gave 67.04 dB (`runs/function/extracted.txt`).
+`signoff sim runs/extracted/linsd-extracted.toml BENCH --corner C` runs any bench with the
+project's extraction in place of the schematic.
 
 ## Crossed corners
 
