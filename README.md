@@ -120,15 +120,19 @@ project's extraction in place of the schematic.
 ## Crossed corners
 
 `make crossings` runs each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C,
-ff 1.32 V -40 C and tt with the passives at both extremes (`runs/crossings.txt`, schematic). Every
-block works there. Three of the project's own rows miss at one crossing each, and are listed here
-rather than mended:
+ff 1.32 V -40 C and tt with the passives at both extremes (`runs/crossings.txt`, schematic, the
+netlist of the sign-off above). Every block works there. Three of the project's own rows miss at
+one crossing each, and are listed here rather than mended:
 
 | Row | Limit | Figure | Crossing |
 |---|---|---|---|
 | integ1_peaking_dm | at most 3 dB | 3.50 dB (margin 47.4 deg) | ff, 1.32 V, -40 C |
 | integ2_peaking_dm | at most 3 dB | 3.15 dB (margin 49.1 deg) | ff, 1.32 V, -40 C |
 | integ2_swing_gain | at least 40 dB | 39.7 dB | ss, 1.08 V, 85 C |
+
+The two rows that stand open at the locked corners miss at the crossings too: the noise reaches
+34.3 uVrms at ff 1.08 V 85 C against the 30 uVrms target, and VREFP drives 8.6 to 20.6 mA into
+VDD during the ramp at every crossing while the DAC's well stays on VDD.
 
 ## Ports of linsd_top
 
@@ -177,15 +181,22 @@ ngspice thread a run, six to eight runs side by side (the sign-off options, trto
 | modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | 18 to 20 min |
 | startup, each corner | 1 us ramp and the first wake-up, 1.7 us | 2 to 2.5 min |
 | powerdown, ff_hot | 0.5 us of conversion, 10 ms of sleep, 1.5 us with CLK running | 6.7 min |
+| noise, each corner | centring search and a 4,991-point linear sweep | about 4 min |
 
 With trtol 1 the sine record took 91 to 99 minutes (`runs/function/attempt2.txt`), more than CI
 can give it, so the sign-off runs at trtol 2, which kept every latch decision of a reltol 1e-4
-reference in the short runs of `runs/tolerances.txt`. The whole sign-off runs modulator_sine at
-three corners and modulator_dc at three corners and five mismatch samples at tt. `.ci/run` starts
-every run at once and lowers all but the three sine runs to nice 15, so each sine run keeps a
-core and the rest share the other five. The whole `.ci/run` of commit 4a3f479 on a clean clone
-took 78 minutes. That of commit ac03949 took 95 minutes, with 5 to 50 % steal time shown by `top`
-on this machine, and its sine runs used 79 to 81 CPU-minutes each: the margin to CI's 100 minutes
-is small on a loaded machine. With the first integrator's layout key set, a 4 us cut of the tt sine record took
-1.53 times the CPU time of the schematic (`runs/extracted/README.txt`), so the key stays out of
-`signoff/linsd.toml`, and `make extracted` runs that sign-off outside CI.
+reference in the short runs of `runs/tolerances.txt`. On a 4 us cut of the tt sine record, a
+bound of 2 ns or 4 ns on the step instead of 1 ns changed the analysis time by less than 2 %
+(scratch runs of the sign-off deck on the extracted first integrator), because the clock and
+latch edges set the steps, so the 1 ns bound stays.
+
+The whole sign-off runs modulator_sine at three corners and modulator_dc at three corners and five
+mismatch samples at tt. `.ci/run` starts every run at once and lowers all but the three sine runs
+to nice 15, so each sine run keeps a core and the rest share the other five. The whole `.ci/run`
+of commit {{commit}} on a clean clone took {{ci_minutes}} minutes, and its sine runs
+{{sine_minutes}}. Earlier runs took 78 minutes (commit 4a3f479) and 95 minutes (commit ac03949,
+with 5 to 50 % steal time shown by `top`), so the margin to CI's 100 minutes is small on a loaded
+machine. On the project's extraction of the first integrator a 4 us cut of the tt sine record
+takes 1.06 times the schematic's CPU time, and on Magic's netlist 1.45 times
+(`runs/extracted/README.txt`), so a whole sign-off on the project's extraction would take about
+5 minutes longer (an estimate from that ratio).
