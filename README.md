@@ -19,7 +19,7 @@ BIAS (IBIAS) feeds INTEG1, INTEG2 and QUANT     SEQ (CLK, EN, RSTCNT) -> bias_en
 
 ## Results
 
-The figures below come from the whole sign-off of commit {{commit}} (`.ci/run` on a clean clone,
+The figures below come from the whole sign-off of commit 9e0348c (`.ci/run` on a clean clone,
 schematic; the first integrator's own configuration on its extracted layout), except the power at
 ss_cold and ff_hot, which the sign-off states at tt only and which come from the `signoff sim`
 runs of the same netlist in `runs/function/final.txt`. Rows marked open stand in
@@ -27,7 +27,28 @@ runs of the same netlist in `runs/function/final.txt`. Rows marked open stand in
 
 | Row | Limit | Figures tt / ss_cold / ff_hot | Status |
 |---|---|---|---|
-{{rows}}
+| function_typical, function: SNDR on transistors | at least 66 dB | 76.4 / 71.6 / 67.1 dB | met |
+| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.16 / 0.05 / 0.26 %FS | met |
+| dc_mean_mismatch, five seeds at tt | at most 1.5 %FS | 0.23 to 0.44 %FS | met |
+| wake_up, EN to DVALID at the default count of 16 | at most 2.0 us (stretch 1.0 us) | 0.31 / 0.31 / 0.31 us | met |
+| power | at most 1.6 mW | 0.647 / 0.539 / 0.750 mW | met |
+| powerdown_current, 200 ns and 10 ms into sleep | at most 2 uA | 0.96 uA (ff_hot) | met |
+| input_noise, .noise estimate | at most 40 uVrms | 30.2 / 25.4 / 34.5 uVrms | met |
+| input_noise_target (own), the noise budget's design target | at most 30 uVrms | 30.2 / 25.4 / 34.5 uVrms | open: missed at tt and ff_hot |
+| noise_x2_centred (own), x2 at the noise bench's operating point | at most 0.1 V | 0.31 / 0.52 / 0.29 mV | met |
+| integ1_pm_dm / integ1_pm_cm | at least 45 deg | 52.7, 101.0 / 51.5, 103.7 / 53.2, 98.2 deg | met |
+| integ1 pm_dm, extracted (`signoff/integ1.toml`) | at least 45 deg | 50.9 / 49.9 / 51.3 deg | met |
+| integ2_pm_dm / integ2_pm_cm | at least 45 deg | 54.9, 107.8 / 54.9, 111.4 / 54.6, 104.4 deg | met |
+| release_common_mode (own), 100 ns after release | at most 50 mV | 5.8 / 4.2 / 13.0 mV | met |
+| startup_common_mode (own), after a 1 us VDD ramp | at most 50 mV | 6.4 / 13.4 / 12.9 mV | met |
+| startup_reference_current (own), peak from a reference, VCM or an input during the ramp | at most 50 uA | 13.7 / 8.3 / 20.6 mA | open: the DAC's well is still on VDD |
+| integ1 peaking, differential / common mode (own) | at most 3 dB | 2.68, 0.38 / 2.73, 0.55 / 2.63, 0.26 dB | met |
+| integ2 peaking, differential / common mode (own) | at most 3 dB | 2.24, 0.42 / 2.20, 0.58 / 2.29, 0.31 dB | met |
+| integ2_swing_gain (own), at 0.25 V a side | at least 40 dB | 44.0 / 43.8 / 44.2 dB | met |
+| bias_ib1 (own) | 9.5 to 10.5 uA | 9.97 / 9.79 / 10.10 uA | met |
+| dac_symmetry (own), driven by linsd_quant | at most 300 ppm | 27 / 95 / 3 ppm | met |
+| sndr, sndr_stretch, model_agreement | 66 dB, 69 dB, 0.5 %FS | no figure | open: the model is not built |
+| sequencer_route, _setup, _hold | 0, 0 ns, 0 ns | no figure | open: the flow is not built |
 
 The sleep current with CLK running through sleep, a figure with no limit, is 29.2 uA at ff_hot
 (a `signoff sim` run of commit 605a5ba, schematic): the quantizer's clock stops with BIAS_EN, and the rest is
@@ -42,7 +63,7 @@ and the best reaches 67.0 dB (model). The 1.1 dB at ff_hot is a small margin, an
 the row are in `runs/function/`.
 
 With the noise bench's figure added in power to the noiseless record, the SNDR estimate is
-{{est}} dB at tt / ss_cold / ff_hot. It is an estimate from two benches of the sign-off above
+71.7 / 69.9 / 65.9 dB at tt / ss_cold / ff_hot. It is an estimate from two benches of the sign-off above
 (`modulator_sine` and `noise`, schematic), not a simulation with noise. At ff_hot it falls
 below the specification's 66 dB, which the loop model's `sndr` row will judge once it is built.
 
@@ -92,7 +113,7 @@ is kept for the nulling resistors.
 is common-centroid with dummies, C1, Cc, Rin and Rc are drawn as symmetric pairs, and the right
 half of each row is mirrored. The cell measures 152.6 um x 157.0 um (23,955 um2). DRC is clean,
 LVS matches and the differential loop margin on Magic's extracted netlist is at least
-{{integ1_pm_min}} degrees in the run of `signoff/integ1.toml` within the sign-off above.
+49.9 degrees in the run of `signoff/integ1.toml` within the sign-off above.
 
 `make all` also builds the project's own extraction of the cell,
 `build/extracted/linsd_integ1.merged.spice`, with `tools/merge_extracted.py`. Magic writes one
@@ -193,8 +214,8 @@ latch edges set the steps, so the 1 ns bound stays.
 The whole sign-off runs modulator_sine at three corners and modulator_dc at three corners and five
 mismatch samples at tt. `.ci/run` starts every run at once and lowers all but the three sine runs
 to nice 15, so each sine run keeps a core and the rest share the other five. The whole `.ci/run`
-of commit {{commit}} on a clean clone took {{ci_minutes}} minutes, and its sine runs
-{{sine_minutes}}. Earlier runs took 78 minutes (commit 4a3f479) and 95 minutes (commit ac03949,
+of commit 9e0348c on a clean clone took 59 minutes, and its sine runs
+took 50 to 56 minutes of wall time and its DC runs 28 to 31. Earlier runs took 78 minutes (commit 4a3f479) and 95 minutes (commit ac03949,
 with 5 to 50 % steal time shown by `top`), so the margin to CI's 100 minutes is small on a loaded
 machine. On the project's extraction of the first integrator a 4 us cut of the tt sine record
 takes 1.06 times the schematic's CPU time, and on Magic's netlist 1.45 times
