@@ -117,13 +117,13 @@ LVS matches and the differential loop margin on Magic's extracted netlist is at 
 
 `make all` also builds the project's own extraction of the cell,
 `build/extracted/linsd_integ1.merged.spice`, with `tools/merge_extracted.py`. Magic writes one
-PSP instance a finger, 125 with the dummies against 41 in the schematic, and a sine record on it
-cost 1.45 times the schematic's CPU time. The project's netlist merges the fingers as LVS merges
+PSP instance a finger, 125 with the dummies against 41 in the schematic, and a 4 us cut of the tt
+sine record on it cost 1.45 times the schematic's CPU time. The project's netlist merges the fingers as LVS merges
 them, drops the shorted dummies, keeps every wiring capacitor, puts back the outer gate fringe
 that the kit's cards divide by ng, and moves each resistor body's capacitance onto its own
 resistor's terminals, so that no node floats at DC (`doc/integ1.rst`, section Extracted view).
-signoff accepts it after LVS against the schematic. On a 4 us cut of the tt sine record it costs
-1.06 times the schematic, and it takes the same decisions as Magic's netlist but for one
+signoff accepts it after LVS against the schematic. On the same cut it costs 1.06 times the
+schematic, and it takes the same decisions as Magic's netlist but for one
 swapped pair (`runs/extracted/README.txt`, extracted layout, commit 1050051):
 
 | integ1_loop pm_dm, extracted layout, commit 1050051 | tt | ss_cold | ff_hot |
