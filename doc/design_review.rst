@@ -269,10 +269,11 @@ benches. Cases 28 to 31 are its findings.
        record's 10th percentile at RC x1.22 is 66.8 dB.
      - serious
      - Partly fixed. The noise bench now integrates up to 500 kHz, which its decade sweep had cut
-       at 447 kHz. A 1.1 MOhm virtual-ground arm and a quieter OTA reached 29.8 uVrms at ff_hot,
+       at 447 kHz. A 1.1 MOhm virtual-ground arm and a quieter OTA reached 29.8 uVrms at ff_hot
+       (schematic, ``runs/noise/attempts.txt``),
        but on the extracted first integrator the sine record then missed at ff_hot
        (``runs/function/extracted.txt``), so the landed resonator and OTA stay and the noise
-       misses the 30 uVrms target at ff_hot. No coefficient set reached a 10th percentile of
+       misses the 30 uVrms target at tt and ff_hot (30.2 and 34.5 uVrms, sign-off of 9e0348c). No coefficient set reached a 10th percentile of
        68 dB at both ends of the RC range while keeping the late-feedback median and the DC error.
        The best, 67.0 dB, is recorded in ``runs/loop/README.txt`` (model).
      - rows ``input_noise`` and ``input_noise_target`` (pending); ``runs/noise/attempts.txt``;
@@ -283,7 +284,7 @@ benches. Cases 28 to 31 are its findings.
      - serious
      - Shown and not landed. The start-up bench now reads the peak current from each reference,
        VCM and both inputs over the ramp. With the switches in an n-well on VREFP it read 28.4 uA
-       at ss_cold and 30.7 uA at ff_hot (commit b6bc588), but the change re-draws every sine
+       at ss_cold and 30.7 uA at ff_hot (commit b6bc588, schematic), but the change re-draws every sine
        record, and with it and the extracted first integrator the ss_cold record stopped on a
        too-small timestep. The well stays on VDD for now.
      - row ``startup_reference_current`` (pending)

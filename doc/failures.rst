@@ -59,12 +59,13 @@ Current 200 ns into sleep
 
 Reference current into an unpowered supply
    The DAC's PMOS switches have their n-well on VDD and their sources on VREFP. Whenever VDD sits
-   below VREFP, the reference forward-biases that well: 8.3 mA from VREFP during the 1 us ramp of
-   the start-up bench at ss_cold (schematic). With the switches in an n-well on VREFP the largest
+   below VREFP, the reference forward-biases that well: 13.7 / 8.3 / 20.6 mA from VREFP at tt /
+   ss_cold / ff_hot during the 1 us ramp of the start-up bench (sign-off of commit 9e0348c,
+   schematic). With the switches in an n-well on VREFP the largest
    current from a reference, VCM or an input over the ramp was 28.4 uA at ss_cold and 30.7 uA at
    ff_hot (commit b6bc588, schematic). Not fixed in the netlist: the change re-draws every sine
-   record, and the records on the extracted first integrator missed at ff_hot
-   (``runs/function/extracted.txt``), so it waits for a loop with margin there.
+   record, and with it and the extracted first integrator the records missed at ff_hot or stopped
+   at ss_cold (``runs/function/extracted.txt``), so it waits for a loop with margin there.
 
 SNDR at ss_cold with late feedback
    With the resonator, ``function`` gave 66.2 dB at ss_cold against 71.1 dB at tt on the
@@ -144,7 +145,7 @@ Resonator noise at the first virtual ground
    extracted first integrator gave 65.45 dB at ff_hot, and with the quieter OTA of
    ``runs/noise/f_cc21.diff`` as well 63.66 dB, so ``function`` failed there
    (``runs/function/extracted.txt``). Not fixed: the 100 kOhm T network stays, and the noise
-   misses the 30 uVrms target at ff_hot. The SQNR at ff_hot must gain margin before the noise
+   misses the 30 uVrms target at tt (30.2) and ff_hot (34.5) in the sign-off of commit 9e0348c. The SQNR at ff_hot must gain margin before the noise
    can be traded against it.
 
 Measurement
@@ -201,6 +202,15 @@ Start-up bench read its release during the ramp
    corner the bench read the release at 0.5 us, in the ramp, and reported 157 to 212 mV of
    common-mode error. It now looks for the fall only after EN has risen, and gives 6.9 mV at tt.
 
+Start-up common mode moved by the bench's time points
+   The start-up bench's ss_cold figure of ``startup_common_mode`` went from 5.5 mV (sign-off of
+   commit 4a3f479) to 13.4 mV (sign-off of commit 9e0348c) on the same netlist. Scratch runs of
+   the bench at ss_cold (schematic) traced it: the stop in sleep that checks the sequencer, or the
+   DAC's well on VREFP, each alone moved the first integrator's common mode 100 ns after release
+   from 0.596 V to 0.613 V, while its own input sources and the saved currents changed nothing.
+   The read falls while the common mode still settles from the first DAC decisions, so a new time
+   grid moves it. Not changed: the row's limit is 50 mV, and the figure is read as it is.
+
 Planted sequencer fault refused by the cell mapper
    In the same CI run the stuck-in-reset fault (``tests/faults/seq_stuck_in_reset.patch``) was
    not counted as caught. Its build was ``make seq``, which also maps the RTL to kit cells, and
@@ -220,7 +230,7 @@ Noise band cut at 447 kHz
    The noise analysis swept 20 points a decade from 1 kHz, whose last point below 500 kHz is
    446.7 kHz, and ngspice integrates only between points, so the top tenth of the band was left
    out. A linear sweep in 100 Hz steps now ends on 500 kHz, and raised ff_hot from 33.69 to
-   34.48 uVrms with the old resonator.
+   34.48 uVrms with the 100 kOhm resonator (schematic, ``runs/noise/attempts.txt``).
 
 Simulator
 ---------
@@ -353,8 +363,7 @@ Sign-off too slow on the extracted first integrator
    LVS merges them, drops the dummies and puts back the outer gate fringe that the kit's PSP
    cards divide by ``ng``. The 4 us cut takes 1.06 times the schematic's CPU time on it
    (``runs/extracted/README.txt``). The benches of ``signoff/linsd.toml`` do not run it yet
-   ("Too-small timestep in the sine record on the extracted first
-   integrator").
+   ("Too-small timestep in the sine record on the extracted first integrator").
 
 Floating resistor bodies in the extracted first integrator
    In the whole sign-off of ``make extracted`` (commit 672c3c6) the noise bench's operating point
@@ -368,5 +377,5 @@ Floating resistor bodies in the extracted first integrator
    there, and its capacitance is split half and half onto that resistor's two terminals. A node
    that lies on no body, or on a body that matches no single resistor, stops the build. Magic's
    own netlist, with the bodies floating, is still the one that ``signoff/integ1.toml`` signs off.
-   With the project's netlist, the noise bench's operating point converges by dynamic gmin at ss_cold, tt and ff_hot
-   (``signoff sim`` runs of commit 1050051, extracted layout).
+   With the project's netlist, the noise bench's operating point converges by dynamic gmin at
+   ss_cold, tt and ff_hot (``signoff sim`` runs of commit 1050051, extracted layout).

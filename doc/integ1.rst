@@ -191,8 +191,8 @@ signoff accepts it through the cell's ``extracted`` key after LVS against the
 schematic. The modulator's benches do not use it yet, because no sine record on
 it has run through at every corner (``runs/function/extracted.txt``), and
 ``signoff/integ1.toml`` signs the cell off on Magic's own netlist. With the
-bodies left floating, the merged netlist gives the loop margin of Magic's within 0.002 degree (``integ1_loop`` at tt, extracted layout,
-commit 1050051). With the bodies on their terminals, as built, the margins are
+bodies left floating, the merged netlist gives the loop margin of Magic's
+within 0.002 degree (``integ1_loop`` at tt, extracted layout, commit 1050051). With the bodies on their terminals, as built, the margins are
 0.14 to 0.18 degree lower and the common-mode peaking up to 0.06 dB higher,
 since the body capacitance now loads the sense and feedback nodes. Figures and
 the cost on a cut of the sine record are in ``runs/extracted/README.txt``.
