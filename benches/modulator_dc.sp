@@ -52,6 +52,12 @@ cdvalid dvalid 0 20f
 .control
 run
 
+* SEQUENCER
+* EN first rises at 50 ns, and in sleep before it the sequencer holds integ_reset high.
+let alive_at = 40n
+set alive_node = xdut.integ_reset
+.include include/sequencer_loaded.ctl
+
 * COMMON MODE AFTER RELEASE
 * Each integrator's output common mode 100 ns after integ_reset falls, worst of both wake-ups.
 let vmid = v(vdd)[0]/2

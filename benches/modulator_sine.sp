@@ -32,12 +32,18 @@ xdut vinp vinn vcm vrefp vrefn ibias clk en r0 r1 r2 r3 r4 r5 r6 dout dvalid vdd
 cdout dout 0 20f
 cdvalid dvalid 0 20f
 
-.save v(clk) v(dout) v(dvalid) v(vdd) v(vcm) v(vrefp) v(vrefn) v(vibias) i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvibias)
+.save v(clk) v(dout) v(dvalid) v(xdut.integ_reset) v(vdd) v(vcm) v(vrefp) v(vrefn) v(vibias) i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvibias)
 * The 1 ns step bounds the step between clock edges only; edges take their own small steps.
 .tran 1n 32.6u
 
 .control
 run
+
+* SEQUENCER
+* EN rises at 50 ns, and in sleep before it the sequencer holds integ_reset high.
+let alive_at = 40n
+set alive_node = xdut.integ_reset
+.include include/sequencer_loaded.ctl
 
 * POWER
 let power_from = 2u

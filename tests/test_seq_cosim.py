@@ -39,9 +39,12 @@ def run_deck(run_dir, deck, extra):
         pytest.fail("ngspice is not installed")
     shutil.copy(spiceinit, run_dir / ".spiceinit")
     for name in [deck, "seq_wake_stimulus.spice"]:
+        if name in extra:
+            continue
         text = (CASES / name).read_text().replace("$ROOT", str(ROOT))
         (run_dir / name).write_text(text)
-    shutil.copy(ROOT / "benches" / "include" / "sequencer_alive.ctl", run_dir)
+    for control in ["sequencer_alive.ctl", "sequencer_loaded.ctl"]:
+        shutil.copy(ROOT / "benches" / "include" / control, run_dir)
     for name, text in extra.items():
         (run_dir / name).write_text(text)
 
@@ -156,6 +159,27 @@ def test_cosim_without_its_vvp_stops(tmp_path):
     cosim = cosim_netlist(tmp_path, tmp_path / "absent.vvp")
     with pytest.raises(AssertionError, match="d_cosim has not loaded the sequencer"):
         run_deck(tmp_path, "seq_cosim_wake.spice", {"linsd_seq_cosim.spice": cosim})
+
+
+def test_cosim_checked_after_the_run(tmp_path):
+    assert VVP.is_file(), f"{VVP} missing, run make seq"
+    cosim = cosim_netlist(tmp_path, VVP)
+    time, wave = run_deck(tmp_path, "seq_cosim_loaded.spice", {"linsd_seq_cosim.spice": cosim})
+    assert check_sequence(time, wave) == []
+
+
+def test_cosim_without_its_vvp_fails_after_the_run(tmp_path):
+    cosim = cosim_netlist(tmp_path, tmp_path / "absent.vvp")
+    with pytest.raises(AssertionError, match="d_cosim has not loaded the sequencer"):
+        run_deck(tmp_path, "seq_cosim_loaded.spice", {"linsd_seq_cosim.spice": cosim})
+
+
+def test_cosim_check_without_a_supply_reading_fails(tmp_path):
+    assert VVP.is_file(), f"{VVP} missing, run make seq"
+    cosim = cosim_netlist(tmp_path, VVP)
+    deck = (CASES / "seq_cosim_loaded.spice").read_text().replace("let alive_at = 5n", "let alive_at = 1")
+    with pytest.raises(AssertionError, match="no supply reading"):
+        run_deck(tmp_path, "seq_cosim_late.spice", {"linsd_seq_cosim.spice": cosim, "seq_cosim_late.spice": deck})
 
 
 def test_cells_wake_and_sleep(tmp_path):
