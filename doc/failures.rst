@@ -283,8 +283,10 @@ Sequencer lost in a folder with capitals
    a bench whose .vvp is missing before ngspice starts. The start-up bench and the cosimulation
    test stop in sleep, before EN rises, and quit with an error when integ_reset is not high
    (``benches/include/sequencer_alive.ctl``), so a .vvp that exists but does not load fails them
-   too. The sine and DC benches do not stop yet: the stop adds a time point, which re-draws every
-   record (next note). ``make test`` passed in a fresh clone under ``/tmp/Caps/Linsd`` with an
+   too. The sine and DC benches read integ_reset in sleep after the run instead
+   (``benches/include/sequencer_loaded.ctl``), because a stop adds a time point, which re-draws
+   every record. On a 1.5 us cut of the tt sine deck the check left the time points and DOUT
+   unchanged (scratch runs). Those two benches still run to the end before they fail. ``make test`` passed in a fresh clone under ``/tmp/Caps/Linsd`` with an
    empty HOME (commit b6bc588).
 
 Too-small timesteps from trtol 7
@@ -347,6 +349,20 @@ Too-small timestep in the sine record on the extracted first integrator
    schematic first integrator, the DAC's well on VDD and the sine and DC decks as signed off
    before, whose records run through, until the sine record can be run on the extracted
    integrator at every corner.
+
+Too-small timestep at a slow decision at ss_cold
+   A second ss_cold sine record on the project's extraction with the DAC's switches in an n-well
+   on VREFP, this time with the deck's time points unchanged, stopped at 5.78 us on a timestep of
+   1.25e-21 s (``signoff sim`` of commit dfb5d3e with those two changes, ``runs/function/extracted.txt``).
+   The same deck run again to 5.80 us with the quantizer's nodes saved stopped at the same time
+   point. At the rising clock edge before it the sum node held 1 mV, the preamplifier 5 mV, and
+   the latch hung near 0.6 V for about a nanosecond. ngspice had let the step grow to 144 ps
+   while the latch moved slowly, and the stop came 1.66 ns after the clock edge, as the latch
+   began to resolve. This is the same place as "Too-small timestep in reset" and "Too-small
+   timestep in a sine run at ff_hot", 1.7 to 1.9 ns after a rising edge, and it depends on how
+   close the record's decisions come to zero, so each netlist draws it anew. The latch resolves
+   well before the flip-flop samples it at the falling edge, so the design is not at fault. Not
+   fixed: a smaller largest step or trtol 1 would cost CPU time that CI does not have.
 
 Sign-off too slow on the extracted first integrator
    With the first integrator's layout key set in ``signoff/linsd.toml``, every bench ran on its
