@@ -136,17 +136,33 @@ Sleep current with CLK running
    the 29 uA as the sleep current with CLK running.
 
 Resonator noise at the first virtual ground
-   The resonator's 4.35 MOhm is a T network with 100 kOhm arms, so the first virtual ground sees
-   the noise of about 102 kOhm, and the low resistance raises the OTA's noise gain. It takes
+   The resonator's 4.35 MOhm was a T network with 100 kOhm arms, so the first virtual ground saw
+   the noise of about 102 kOhm, and the low resistance raised the OTA's noise gain. It took
    6.4 uV a side at ff_hot (``runs/noise/breakdown_ff_hot_t_network_100k.txt``). A T network
    with a 1.1 MOhm virtual-ground arm, drawn as four segments so that the simulation carries its
    spread capacitance, brought the noise bench to 28.2 / 23.7 / 32.3 uVrms against 30.2 / 25.4 /
    34.5 (schematic, ``runs/noise/attempts.txt``). With that resonator the sine record on the
    extracted first integrator gave 65.45 dB at ff_hot, and with the quieter OTA of
    ``runs/noise/f_cc21.diff`` as well 63.66 dB, so ``function`` failed there
-   (``runs/function/extracted.txt``). Not fixed: the 100 kOhm T network stays, and the noise
-   misses the 30 uVrms target at tt (30.2) and ff_hot (34.5) in the sign-off of commit 9e0348c. The SQNR at ff_hot must gain margin before the noise
-   can be traded against it.
+   (``runs/function/extracted.txt``), and the 100 kOhm T network was kept for the sign-off of
+   commit 9e0348c.
+
+   The 1.1 MOhm arm is back, together with a first integrator that runs its pair at twice the
+   current and holds gm1/Cc (attempt j in ``runs/noise/attempts.txt``): 25.8 / 21.6 / 29.5 uVrms
+   at tt / ss_cold / ff_hot (schematic). No sine or DC record has been run with this pair of
+   changes, so the SNDR at ff_hot with the arm is still open.
+
+First integrator too noisy without the resonator's large arm
+   The OTA alone cannot take the noise at ff_hot below 30 uVrms within the loop rows. Twice the
+   pair current in a 180 um x 1.2 um pair, with the 100 kOhm T network, gives 27.2 / 22.8 /
+   31.1 uVrms (schematic, attempt j of ``runs/noise/attempts.txt``). The pair's flicker noise
+   dominates what is left of the OTA's share, and a larger pair or longer steered loads cost
+   loop margin or common-mode peaking. Not fixed: the target needs the 1.1 MOhm arm as well.
+
+Drawn first integrator behind the schematic
+   ``layout/integ1.py`` still draws the sizes of commit b89bca3, so the drawn integrator no longer
+   matches the schematic, and ``signoff run signoff/integ1.toml`` was not run. The new sizes add
+   about 670 um2 of gate and twice the MIM area of Cc. Not fixed yet.
 
 Measurement
 -----------

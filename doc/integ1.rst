@@ -24,26 +24,33 @@ treat.
 1. R and gm1. Rin is 19 kOhm of rppd, so R is 20 kOhm with the 1 kOhm source,
    and C1 is 1.5625 pF of cmim (RC = 31.25 ns, a1 = 0.5). The input pair must
    work with its gates at 0.6 V and 1.08 V at -40 C, which leaves no room for a
-   PMOS pair (a source-gate voltage of 0.54 V at ss_cold). The NMOS pair runs at gm/ID 21 and
-   21 uA a side, so gm1 is 0.47 mS. The first cut used 40 um x 1 um, and its
-   flicker noise was twice the budget. The pair is now 60 um x 1.5 um, and the
-   PMOS loads and their bias diodes are 2 um long for the same reason.
+   PMOS pair (a source-gate voltage of 0.54 V at ss_cold). The first cut ran
+   the NMOS pair at 21 uA a side in 60 um x 1.5 um (gm1 0.47 mS), and the noise
+   bench missed 30 uVrms at ff_hot. The pair now runs at 37 uA a side in
+   180 um x 1.2 um, so gm1 is 0.97 mS at tt, its thermal noise is lower and the
+   loads' noise is divided by a larger gm1. The fixed loads are 4 um long for
+   their flicker noise. Their gates sit on IB, so their area costs no CMFB
+   bandwidth.
 2. Cc. The integrator must stay within 5 % and 10 degrees of -1/(sRC) at
    32 MHz, so the OTA's unity gain gm1/Cc must sit far above 1/(2 pi RC) =
-   5.1 MHz. Cc = 0.45 pF puts it near 170 MHz. A larger Cc improves the loop
+   5.1 MHz. Cc rose with gm1 from 0.45 pF to 0.90 pF, which keeps gm1/Cc a
+   little above the first cut's at every corner. A larger Cc improves the loop
    margin and costs phase at 32 MHz.
-3. gm2. The output stage runs 110 uA a side at gm/ID 14.5 (gm2 = 1.6 mS). The
-   model places the non-dominant pole pair near 230 MHz with moderate damping,
-   and gm2 sets the loop margin more than any other value. 110 uA is also three
-   times the 33 uA that the 9.2 kOhm load draws at 0.3 V.
+3. gm2. The output stage runs 240 uA a side in 80 um x 0.25 um (gm2 = 2.9 mS
+   at tt). gm2 sets the loop margin more than any other value. The first cut's
+   110 uA gave 52 to 53 degrees. With gm1 and Cc doubled, sinks of 1.5 and 2
+   times the width gave 46 and 50 degrees at tt, and 2.5 times with 80 um
+   output devices gave 55 degrees.
 4. Rc. Above Cc'/(gm2 (C + Cc)) the nulling resistor turns the low-frequency
    zero into a left-half-plane zero near 1/(Rc (C + Cc)), which offsets the
    gm1/Cc pole. Each 100 Ohm adds about 2.3 degrees of phase at 32 MHz and
-   takes about 2 degrees of loop margin, so Rc = 450 Ohm is a compromise.
+   takes about 2 degrees of loop margin. The first cut's 450 Ohm was a
+   compromise, and Rc is now 370 Ohm, so that 1/(Rc (C + Cc)) stays where it
+   was.
 
 The CMFB senses the outputs through two 40 kOhm rppd resistors and compares
-their mid-point with VCM in an NMOS pair. Its diode drives three quarters of
-each first-stage load, and the rest is fixed from the IB diode. The fixed part
+their mid-point with VCM in an NMOS pair. Its diode drives a little over half
+of each first-stage load, and the rest is fixed from the IB diode. The fixed part
 is one finger so that the steered part carries the right current at balance.
 The first cut had them half and half and held the output common mode 40 mV low.
 The sense capacitors of the thesis were left out, because the common-mode loop
@@ -52,6 +59,9 @@ The margin hid a lightly damped pair, though: with the CMFB at 5 uA the pole of
 its control node, which carries the gates of both 18u x 2u loads, fell near
 17 MHz, and the common-mode loop peaked by 4.6 dB at ss_cold. The CMFB now runs
 at 10 uA, and its diode drives each load at about 1.57 times its own current.
+With the pair's current doubled, the diodes were narrowed from 11.5 um to 8 um
+(2.25 times), so that the steered loads carry more than the fixed ones and
+absorb the tail's spread over the corners.
 Once drawn, the loop still peaked by 4.5 dB at ss_cold (extracted layout of
 commit 82755d0, ``signoff sim`` of ``integ1_loop``), because the control node's
 pole lies near 25 MHz. Two 40 kOhm rppd from the sense node to VCM now
@@ -75,23 +85,28 @@ Main devices
 ============ ================ ======= ===========================================
 Device       W / L (um)       Current Role
 ============ ================ ======= ===========================================
-XM1, XM2     60 / 1.5, 6 f.   21 uA   input pair, gm/ID 21
-XMT          16 / 1, 8 f.     43 uA   tail
-XML1P/N      6 / 2            5 uA    fixed part of the first-stage load
-XML2P/N      18 / 2, 3 f.     16 uA   CMFB-steered part of the load
-XMOP/N       60 / 0.25, 6 f.  110 uA  output stage, gm/ID 14.5
-XMSP/N       36 / 1, 18 f.    110 uA  output current sources
+XM1, XM2     180 / 1.2, 6 f.  37 uA   input pair, gm1 0.97 mS
+XMT          32 / 1, 16 f.    75 uA   tail
+XML1P/N      40 / 4, 4 f.     17 uA   fixed part of the first-stage load
+XML2P/N      18 / 2, 3 f.     21 uA   CMFB-steered part of the load
+XMOP/N       80 / 0.25, 8 f.  240 uA  output stage, gm2 2.9 mS
+XMSP/N       90 / 1, 45 f.    240 uA  output current sources
 XMC1, XMC2   4 / 0.5          10 uA   CMFB pair
-XMC3, XMC4   11.5 / 2, 2 f.   10 uA   CMFB diodes
+XMC3, XMC4   8 / 2, 2 f.      10 uA   CMFB diodes
 XRDP/N       0.5 / 78.5               40 kOhm to VCM, halves the sense gain
 XC1P/N       32.22 x 32.22            C1 = 1.5625 pF, cmim
-XCCP/N       17.27 x 17.27            Cc = 0.45 pF, cmim
-XRCP/N       0.5 / 31.5               Rc = 450 Ohm, rsil
+XCCP/N       24.5 x 24.5              Cc = 0.90 pF, cmim
+XRCP/N       0.5 / 25.9               Rc = 370 Ohm, rsil
 XRIP/N       0.5 / 37.14              Rin = 19 kOhm, rppd
 ============ ================ ======= ===========================================
 
 Model and transistors
 ---------------------
+
+The model's values, the plot and both tables below belong to the first cut
+(110 uA output stage, Cc 0.45 pF, Rc 450 Ohm). The loop, noise and 32 MHz
+figures of the present sizes are in the noise record (``runs/noise/attempts.txt``,
+section "More first-stage current").
 
 ``spice/integ_tf.py`` solves the nodal equations of the small-signal circuit of
 the thesis' Fig. 4.5, with the DAC legs and the virtual-ground capacitance
