@@ -159,11 +159,6 @@ First integrator too noisy without the resonator's large arm
    dominates what is left of the OTA's share, and a larger pair or longer steered loads cost
    loop margin or common-mode peaking. Not fixed: the target needs the 1.1 MOhm arm as well.
 
-Drawn first integrator behind the schematic
-   ``layout/integ1.py`` still draws the sizes of commit b89bca3, so the drawn integrator no longer
-   matches the schematic, and ``signoff run signoff/integ1.toml`` was not run. The new sizes add
-   about 670 um2 of gate and twice the MIM area of Cc. Not fixed yet.
-
 Measurement
 -----------
 
