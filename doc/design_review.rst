@@ -272,8 +272,10 @@ benches. Cases 28 to 31 are its findings.
        at 447 kHz. A 1.1 MOhm virtual-ground arm and a quieter OTA reached 29.8 uVrms at ff_hot
        (schematic, ``runs/noise/attempts.txt``),
        but on the extracted first integrator the sine record then missed at ff_hot
-       (``runs/function/extracted.txt``), so the landed resonator and OTA stay and the noise
-       misses the 30 uVrms target at tt and ff_hot (30.2 and 34.5 uVrms, sign-off of 9e0348c). No coefficient set reached a 10th percentile of
+       (``runs/function/extracted.txt``), and the sign-off of 9e0348c kept the 100 kOhm arm
+       (30.2 and 34.5 uVrms at tt and ff_hot). The arm is back with twice the first-stage current
+       and gm1/Cc held, which gives 25.8 / 21.6 / 29.5 uVrms (schematic, commit 9e99803) with
+       every loop row met. Its sine records are not run yet. No coefficient set reached a 10th percentile of
        68 dB at both ends of the RC range while keeping the late-feedback median and the DC error.
        The best, 67.0 dB, is recorded in ``runs/loop/README.txt`` (model).
      - rows ``input_noise`` and ``input_noise_target`` (pending); ``runs/noise/attempts.txt``;
