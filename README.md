@@ -76,7 +76,7 @@ The spectrum comes from the tt bitstream of a `signoff sim` run of commit d74627
 
 | Block | File | Contents |
 |---|---|---|
-| linsd_integ1 | `spice/linsd_integ1.spice` | Rin 19 kOhm, C1 1.5625 pF as the outer Miller capacitor, NMOS-input two-stage OTA, Cc 0.45 pF, shared Rc 450 Ohm, CMFB with its sense gain halved by 40 kOhm to VCM, differential reset switches, cut-off devices under every sink and tail, outputs held at VCM in sleep |
+| linsd_integ1 | `spice/linsd_integ1.spice` | Rin 19 kOhm, C1 1.5625 pF as the outer Miller capacitor, NMOS-input two-stage OTA with 37 uA a side in the pair and 240 uA a side in the output stage, Cc 0.90 pF, shared Rc 370 Ohm, CMFB with its sense gain halved by 40 kOhm to VCM, differential reset switches, cut-off devices under every sink and tail, outputs held at VCM in sleep |
 | linsd_integ2 | `spice/linsd_integ2.spice` | the same structure with R2 57.1 kOhm and C2 0.78 pF |
 | linsd_sum | `spice/linsd_sum.spice` | rppd sum of 12, 9.8 and 84 kOhm for c1/a1, c2/(a1 a2) and k0/2 |
 | linsd_reson | `spice/linsd_reson.spice` | 4.35 MOhm from x2 back to the first virtual ground, as rppd T networks, for the NTF zero |
