@@ -89,8 +89,8 @@ XMSLN XN ENB VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * POWER-DOWN CUT-OFFS
 * An NMOS with its gate at VSS still leaks at ff_hot, so each sink and tail has a second device in
 * series that EN turns off.
-XMXT TAILS EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 5 mV at 43 uA, ss_cold
-XMXSP SINKP EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; 6 mV at 240 uA, ss_cold
+XMXT TAILS EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 6 mV at 66 uA, ss_cold
+XMXSP SINKP EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; 4 mV at 225 uA, ss_cold
 XMXSN SINKN EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 XMXC CTAILS EN VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends linsd_integ1
