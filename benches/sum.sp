@@ -42,7 +42,7 @@ let tapd = v(tapp) - v(tapn)
 let sumd = v(sp) - v(sn)
 
 * MEASUREMENT
-* Weights 2.8 : 3.43 : 0.40 for c1/a1, c2/(a1 a2) and k0/2, as drawn in linsd_sum.
+* Weights 2.8 : 3.43 : 0.375 for c1/a1, c2/(a1 a2) and k0/2, as drawn in linsd_sum.
 let sum_tap = tapd
 let sum_out = sumd
 let sum_before_at = 4n
@@ -50,7 +50,7 @@ let sum_tap_at = 24n
 let sum_x1_at = 44n
 let sum_x2_at = 64n
 let sum_step = 2 * 10m
-let sum_k0_nominal = 0.40 / 2.8
+let sum_k0_nominal = 0.375 / 2.8
 let sum_c2_nominal = 3.43 / 2.8
 .include include/sum_weights.ctl
 let tau_ns = sum_tau * 1e9

@@ -209,7 +209,7 @@ sign-off run is named.
        T/(Rg C1) = 2.3e-3, places the NTF zero near 290 kHz. It adds a DC error, since the loop
        filter then has no pole at DC, and noise gain at the first integrator.
      - moderate
-     - Rg of 4.35 MOhm is a T network of rppd. The behavioural DC error is under 0.08 % FS at
+     - Rg of 4.35 MOhm is a T network of rppd. The behavioural DC error is under 0.08 % 69.97 at
        half scale over the RC range. The first T network (two 100 kOhm arms and a 4.84 kOhm
        bridge a side) raised ``in_uvrms`` at ff_hot from 30.6 to 33.2 uVrms. A 1.1 MOhm
        virtual-ground arm was tried and not kept (Design failures, "Resonator noise at the first
@@ -269,25 +269,27 @@ benches. Cases 28 to 31 are its findings.
        record's 10th percentile at RC x1.22 is 66.8 dB.
      - serious
      - Partly fixed. The noise bench now integrates up to 500 kHz, which its decade sweep had cut
-       at 447 kHz. A 1.1 MOhm virtual-ground arm and a quieter OTA reached 29.8 uVrms at ff_hot
-       (schematic, ``runs/noise/attempts.txt``),
-       but on the extracted first integrator the sine record then missed at ff_hot
-       (``runs/function/extracted.txt``), so the landed resonator and OTA stay and the noise
-       misses the 30 uVrms target at tt and ff_hot (30.2 and 34.5 uVrms, sign-off of 9e0348c). No coefficient set reached a 10th percentile of
-       68 dB at both ends of the RC range while keeping the late-feedback median and the DC error.
-       The best, 67.0 dB, is recorded in ``runs/loop/README.txt`` (model).
+       at 447 kHz. The T network has a 1.1 MOhm virtual-ground arm, which gives 28.3 / 23.7 / 32.3 uVrms
+       (``signoff sim`` runs of the landed netlist, extracted layout), so the 30 uVrms target is still missed
+       at ff_hot. A first integrator at twice the current reached 29.5 uVrms but lost the
+       start-up common mode (``runs/noise/attempts.txt``, attempt j). On the extracted first
+       integrator the ff_hot sine record missed with k0 = 0.8 on every netlist tried, and the
+       records look like RC x1.30 rather than x1.22 there. k0 is now 0.75, which leaves 16 %
+       of the behavioural records at x1.30 below 66 dB instead of 45 %. No coefficient set reached
+       a 10th percentile of 68 dB at both ends of the RC range while keeping the late-feedback
+       median and the DC error. The best, 67.0 dB, is recorded in ``runs/loop/README.txt``
+       (model). The landed set's 10th percentile is 65.9 dB at x0.80 with the latest feedback,
+       67.3 dB at x1.22 and 65.4 dB at x1.30 (``runs/function/record_spread.txt``, model).
      - rows ``input_noise`` and ``input_noise_target`` (pending); ``runs/noise/attempts.txt``;
        ``runs/loop/README.txt``; the SNDR estimate with noise in the README
    * - 29
      - VREFP forward-biases the n-wells of the DAC's PMOS switches while VDD is below it: 13.65 mA
        at tt during the 1 us ramp, 20.6 mA at ff_hot with VDD off.
      - serious
-     - Shown and not landed. The start-up bench now reads the peak current from each reference,
-       VCM and both inputs over the ramp. With the switches in an n-well on VREFP it read 28.4 uA
-       at ss_cold and 30.7 uA at ff_hot (commit b6bc588, schematic), but the change re-draws every sine
-       record, and with it and the extracted first integrator the ss_cold record stopped on a
-       too-small timestep. The well stays on VDD for now.
-     - row ``startup_reference_current`` (pending)
+     - Fixed. The DAC's PMOS switches sit in an n-well on VREFP. The start-up bench reads the
+       peak current from each reference, VCM and both inputs over the ramp, 28.0 / 27.0 / 29.4 uA
+       (``signoff sim`` runs of the landed netlist, extracted layout).
+     - row ``startup_reference_current``
    * - 30
      - The noise bench read with x2 railed, 1.07 V differential at tt and 1.21 V at ff_hot.
      - moderate
@@ -300,6 +302,9 @@ benches. Cases 28 to 31 are its findings.
      - moderate
      - The cosimulation test links the .vvp into its run folder, as signoff does for the
        benches, and signoff refuses a bench whose .vvp is missing. The start-up bench and the test
-       quit with an error when integ_reset is low in sleep. ``make test`` passed in a fresh clone
-       under ``/tmp/Caps/Linsd`` with an empty HOME (commit b6bc588).
-     - ``tests/test_seq_cosim.py`` (``test_cosim_without_its_vvp_stops``); ``startup``
+       quit with an error when integ_reset is low in sleep. The sine and DC benches check the
+       same after their run, so they fail but only at the end. ``make test`` passed in a fresh
+       clone under ``/tmp/Caps/Linsd`` with an empty HOME (commit b6bc588).
+     - ``tests/test_seq_cosim.py`` (``test_cosim_without_its_vvp_stops``,
+       ``test_cosim_without_its_vvp_fails_after_the_run``); ``startup``; own item
+       ``cosim_check_long`` (open)

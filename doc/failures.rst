@@ -63,9 +63,10 @@ Reference current into an unpowered supply
    ss_cold / ff_hot during the 1 us ramp of the start-up bench (sign-off of commit 9e0348c,
    schematic). With the switches in an n-well on VREFP the largest
    current from a reference, VCM or an input over the ramp was 28.4 uA at ss_cold and 30.7 uA at
-   ff_hot (commit b6bc588, schematic). Not fixed in the netlist: the change re-draws every sine
-   record, and with it and the extracted first integrator the records missed at ff_hot or stopped
-   at ss_cold (``runs/function/extracted.txt``), so it waits for a loop with margin there.
+   ff_hot (commit b6bc588, schematic). The well is now on VREFP. It landed with the loop's
+   direct path re-centred ("SNDR at ff_hot on the extracted first integrator"), because every
+   change re-draws the sine records, and with the extracted first integrator the ff_hot record
+   had missed (``runs/function/extracted.txt``).
 
 SNDR at ss_cold with late feedback
    With the resonator, ``function`` gave 66.2 dB at ss_cold against 71.1 dB at tt on the
@@ -76,13 +77,26 @@ SNDR at ss_cold with late feedback
    0.8 instead of 0.7 makes up for the lag, and gave 74.5 dB at ss_cold, 67.7 dB at tt and
    67.3 dB at ff_hot on the schematic (``runs/function/attempt2.txt``).
 
+SNDR at ff_hot on the extracted first integrator
+   With the project's extraction in every bench, the ff_hot sine record missed on every netlist
+   tried with k0 = 0.8: 65.28 dB with only the extraction changed, 65.45 dB with the 1.1 MOhm
+   resonator arm and the DAC's well on VREFP as well, and 63.66 dB with a quieter OTA, while
+   the schematic had given 67.1 dB (``runs/function/extracted.txt``). A spectral fit of the
+   bitstreams of the sign-off of commit 9e0348c against the behavioural loop put tt near
+   RC x1.0 to x1.1, ss_cold near x0.80 and ff_hot near x1.30 to x1.40 (scratch script, one
+   record each, so a weak fit). At x1.30 and a delay of 0.52 periods, 45 % of the behavioural
+   records with k0 = 0.8 fall below 66 dB, against 16 % with k0 = 0.75, which costs the
+   late-feedback condition at x0.80 1.4 dB of median (96 start phases, model). k0 is now 0.75
+   (89.6 kOhm in the sum's direct path), and the sine records gave 70.09 / 69.97 / 70.04 dB
+   (``runs/function/extracted.txt``, extracted layout).
+
 Record spread at RC x1.22 below 68 dB
    In the behavioural loop the sine record's 10th percentile at RC x1.22 is 66.8 dB with the
    landed coefficients, and we looked for a set that gives 68 dB at both ends of the RC range
    without losing the late-feedback median at x0.80, the swing of x2 or the DC error. None did,
    so the set stays unchanged (``runs/loop/README.txt``, model figures from
    ``tools/loop_search.py``). A resonator of g = 3.4e-3 gains 0.2 to 0.9 dB there, but raises the
-   DC error from 0.085 to 0.133 %FS and lowers the 2^15-bit SQNR at x0.80 from 72.2 to 69.8 dB.
+   DC error from 0.085 to 0.133 %69.97 and lowers the 2^15-bit SQNR at x0.80 from 72.2 to 69.8 dB.
    With the DC error held, no set of the grids beat the landed one at x1.22 and kept the median.
 
 Common-mode peaking in the first integrator
@@ -144,9 +158,19 @@ Resonator noise at the first virtual ground
    34.5 (schematic, ``runs/noise/attempts.txt``). With that resonator the sine record on the
    extracted first integrator gave 65.45 dB at ff_hot, and with the quieter OTA of
    ``runs/noise/f_cc21.diff`` as well 63.66 dB, so ``function`` failed there
-   (``runs/function/extracted.txt``). Not fixed: the 100 kOhm T network stays, and the noise
-   misses the 30 uVrms target at tt (30.2) and ff_hot (34.5) in the sign-off of commit 9e0348c. The SQNR at ff_hot must gain margin before the noise
-   can be traded against it.
+   (``runs/function/extracted.txt``). The 1.1 MOhm arm landed with the re-centred direct path
+   ("SNDR at ff_hot on the extracted first integrator"). The noise still misses the 30 uVrms
+   target at ff_hot (next note).
+
+First integrator at twice the current lost its start-up common mode
+   Twice the first stage's current at the same gm1/Cc, with a 180 um x 1.2 um pair and 4u fixed
+   loads (attempt j, ``runs/noise/j.diff``), brought the noise bench to 25.8 / 21.6 / 29.5 uVrms
+   with the 1.1 MOhm arm, every loop row met (schematic and extracted layout). In the start-up
+   bench its output common mode at the end of the first reset after the supply ramp sat 67 mV
+   off VCM at tt, and the second integrator's 103 mV off at ss_cold, against 50 mV, where the
+   landed first integrator gives 6.7 / 7.0 / 12.9 mV (``runs/noise/attempts.txt``, extracted
+   layout). Not fixed: j was not taken, and ``input_noise_target`` stays open at 32.3 uVrms at
+   ff_hot.
 
 Measurement
 -----------
@@ -345,10 +369,9 @@ Too-small timestep in the sine record on the extracted first integrator
    The same netlist's ff_hot record, run alone, gave 67.04 dB, and with the 1.1 MOhm resonator arm
    the ss_cold record had run through (``runs/function/extracted.txt``). Any change to the
    netlist or the deck's time points re-draws where the latch's regeneration meets the step
-   control, the knife edge of "Too-small timesteps from trtol 7". Not fixed: the sign-off keeps the
-   schematic first integrator, the DAC's well on VDD and the sine and DC decks as signed off
-   before, whose records run through, until the sine record can be run on the extracted
-   integrator at every corner.
+   control, the knife edge of "Too-small timesteps from trtol 7" (next note). Not fixed as such:
+   the landed netlist's records run through at every corner, and a netlist change can draw the
+   stop again.
 
 Too-small timestep at a slow decision at ss_cold
    A second ss_cold sine record on the project's extraction with the DAC's switches in an n-well
@@ -378,8 +401,18 @@ Sign-off too slow on the extracted first integrator
    time-out. Fixed by the project's own extraction, which merges Magic's parallel fingers the way
    LVS merges them, drops the dummies and puts back the outer gate fringe that the kit's PSP
    cards divide by ``ng``. The 4 us cut takes 1.06 times the schematic's CPU time on it
-   (``runs/extracted/README.txt``). The benches of ``signoff/linsd.toml`` do not run it yet
-   ("Too-small timestep in the sine record on the extracted first integrator").
+   (``runs/extracted/README.txt``). Every bench of ``signoff/linsd.toml`` now runs it.
+
+Noise bench's operating point at ss_cold with the 1.1 MOhm arm
+   With the resonator's 1.1 MOhm virtual-ground arm on the project's extraction, 7 of the 21
+   operating points of the noise bench at ss_cold, the final one among them, converged only by
+   ngspice's transient fallback after gmin and source stepping failed, 8 by source stepping and 6
+   by dynamic gmin. At tt all converged by dynamic gmin or source stepping, at ff_hot all by
+   dynamic gmin (``signoff sim`` runs of the landed netlist, extracted layout). The noise figure,
+   23.72 uVrms, is the schematic's within 0.2 %. The integrators have no DC feedback but the
+   resonator's 4.35 MOhm, and the arm's larger bridge changes the path that the stepping takes.
+   A nodeset of every integrator node at VCM, and a hundred gmin and source steps, changed
+   nothing (scratch runs of the bench's deck). Not fixed.
 
 Floating resistor bodies in the extracted first integrator
    In the whole sign-off of ``make extracted`` (commit 672c3c6) the noise bench's operating point

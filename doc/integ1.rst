@@ -188,8 +188,7 @@ into ``build/extracted/linsd_integ1.merged.spice``. It makes these changes:
   half onto their own resistor's terminals.
 
 signoff accepts it through the cell's ``extracted`` key after LVS against the
-schematic. The modulator's benches do not use it yet, because no sine record on
-it has run through at every corner (``runs/function/extracted.txt``), and
+schematic. Every bench of ``signoff/linsd.toml`` runs it, and
 ``signoff/integ1.toml`` signs the cell off on Magic's own netlist. With the
 bodies left floating, the merged netlist gives the loop margin of Magic's
 within 0.002 degree (``integ1_loop`` at tt, extracted layout, commit 1050051). With the bodies on their terminals, as built, the margins are

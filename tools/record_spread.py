@@ -18,10 +18,12 @@ STARTS = list(range(200, 520, 10))      # settling cycles before the record, one
 
 # RC scale and feedback delay in periods. 0.52 is half a period and the flip-flop; the later
 # delays stand for the integrators' own phase lag, which the ideal model does not have.
-CONDITIONS = [(0.80, 0.52), (0.80, 0.58), (0.80, 0.64), (1.00, 0.52), (1.00, 0.58), (1.22, 0.52), (1.22, 0.56)]
+CONDITIONS = [(0.80, 0.52), (0.80, 0.58), (0.80, 0.64), (1.00, 0.52), (1.00, 0.58), (1.22, 0.52), (1.22, 0.56),
+              (1.30, 0.52), (1.30, 0.56)]
 
 CANDIDATES = [
     ("first cut", (1.4, 0.6, 0.7, 0.35, 2.3e-3)),
+    ("chosen before", (1.4, 0.6, 0.8, 0.35, 2.3e-3)),
     ("chosen", loopsim.CHOSEN),
     ("c1 1.2, c2 0.55, k0 0.75", (1.2, 0.55, 0.75, 0.35, 2.3e-3)),
     ("c2 0.64, k0 0.85", (1.4, 0.64, 0.85, 0.35, 2.3e-3)),

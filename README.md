@@ -78,22 +78,24 @@ The spectrum comes from the tt bitstream of a `signoff sim` run of commit d74627
 |---|---|---|
 | linsd_integ1 | `spice/linsd_integ1.spice` | Rin 19 kOhm, C1 1.5625 pF as the outer Miller capacitor, NMOS-input two-stage OTA, Cc 0.45 pF, shared Rc 450 Ohm, CMFB with its sense gain halved by 40 kOhm to VCM, differential reset switches, cut-off devices under every sink and tail, outputs held at VCM in sleep |
 | linsd_integ2 | `spice/linsd_integ2.spice` | the same structure with R2 57.1 kOhm and C2 0.78 pF |
-| linsd_sum | `spice/linsd_sum.spice` | rppd sum of 12, 9.8 and 84 kOhm for c1/a1, c2/(a1 a2) and k0/2 |
-| linsd_reson | `spice/linsd_reson.spice` | 4.35 MOhm from x2 back to the first virtual ground, as rppd T networks, for the NTF zero |
+| linsd_sum | `spice/linsd_sum.spice` | rppd sum of 12, 9.8 and 89.6 kOhm for c1/a1, c2/(a1 a2) and k0/2 |
+| linsd_reson | `spice/linsd_reson.spice` | 4.35 MOhm from x2 back to the first virtual ground, as rppd T networks with a 1.1 MOhm arm at the virtual ground, for the NTF zero |
 | linsd_quant | `spice/linsd_quant.spice` | preamplifier, StrongARM latch with a delayed reset, two matched flip-flops on the falling edge for Q and QB |
-| linsd_dac | `spice/linsd_dac.spice` | NRZ legs to VREFP and VREFN with 40 kOhm including the switch, the P leg on Q and the N leg on QB, direct-path tap, both legs open when disabled |
+| linsd_dac | `spice/linsd_dac.spice` | NRZ legs to VREFP and VREFN with 40 kOhm including the switch, the P leg on Q and the N leg on QB, PMOS switches in an n-well on VREFP, direct-path tap, both legs open when disabled |
 | linsd_bias | `spice/linsd_bias.spice` | low-voltage cascode mirrors from IBIAS, gate clamps, PMOS input switch opened in power-down |
 | linsd_seq | `rtl/linsd_seq.sv` | wake-up sequencer, run with the transistors through d_cosim and kit buffers |
 | linsd_top | `spice/linsd_top.spice` | wires the blocks for the benches, and is not a sign-off cell; kit gates run the quantizer's clock and the DAC only while BIAS_EN is high and integ_reset low |
 
-The loop coefficients are c1 = 1.4, c2 = 0.6 and k0 = 0.8 with a1 = 0.5 and a2 = 0.35. A
+The loop coefficients are c1 = 1.4, c2 = 0.6 and k0 = 0.75 with a1 = 0.5 and a2 = 0.35. A
 resonator of g = T/(Rg C1) = 2.3e-3 feeds x2 back to the first integrator and places the NTF
 zero near 290 kHz. A behavioural run over the RC spread (`runs/loop_coefficients.txt`, made by
-`tools/loopsim.py`) gives at least 68.7 dB of SQNR at -6 dBFS from x0.80 to x1.22, against
-67.3 dB without the resonator. With the ideal half-period feedback k0 = 0.7 would give 70.7 dB,
-but at ss_cold the integrators' phase lag makes the feedback later, and k0 = 0.8 holds the SQNR
-there (`runs/function/record_spread.txt`, made by `tools/record_spread.py`). The direct path is tapped from the DAC's switched node, which swings
-0.8 V against the 0.4 V full scale, so its weight in the sum is k0/2.
+`tools/loopsim.py`) gives at least 69.1 dB of SQNR at -6 dBFS from x0.80 to x1.22, against
+67.3 dB without the resonator. k0 balances the two ends of the RC range. At ss_cold the
+integrators' phase lag makes the feedback later, which a larger k0 makes up for, while at ff_hot
+the transistor records look like RC x1.30, where a smaller k0 does better
+(`runs/function/record_spread.txt`, made by `tools/record_spread.py`, and "SNDR at ff_hot on the
+extracted first integrator" in `doc/failures.rst`). The direct path is tapped from the DAC's
+switched node, which swings 0.8 V against the 0.4 V full scale, so its weight in the sum is k0/2.
 
 In reset each integrator is shorted differentially (virtual grounds, first-stage outputs and
 feedback nodes), so its common mode stays at VCM, and the DAC and the quantizer's clock stop. The
@@ -131,12 +133,9 @@ swapped pair (`runs/extracted/README.txt`, extracted layout, commit 1050051):
 | Magic's netlist (`signoff/integ1.toml`) | 50.86 | 49.91 | 51.31 deg |
 | project's netlist (`signoff/linsd.toml` with the cell's extracted key) | 50.70 | 49.77 | 51.13 deg |
 
-The benches of `signoff/linsd.toml` still run the schematic of the first integrator, which stands
-open in `signoff/pending`. With the extraction in every bench, the sine record missed at ff_hot
-with a quieter resonator (65.45 dB) and stopped on a too-small timestep at ss_cold with the
-landed one, whose ff_hot record gave 67.04 dB (`runs/function/extracted.txt`).
-`signoff sim runs/extracted/linsd-extracted.toml BENCH --corner C` runs any bench with the
-project's extraction in place of the schematic.
+Every bench of `signoff/linsd.toml` runs the project's netlist through the cell's extracted key,
+and `signoff/integ1.toml` signs the cell off on Magic's own netlist, so the two views check each
+other. `signoff sim signoff/linsd.toml BENCH --schematic` runs a bench on the schematic instead.
 
 ## Crossed corners
 
