@@ -28,7 +28,7 @@ clean:
 # The modulator converting a -6 dBFS sine at typical, and its spectrum.
 .PHONY: sine
 sine: all
-	@echo "sine: one modulator_sine run at tt takes about 60 CPU-minutes on one core."
+	@echo "sine: one modulator_sine run at tt takes about 75 CPU-minutes on one core."
 	@echo "sine: the ngspice log is build/signoff/linsd.sim.modulator_sine/spec/modulator_sine/tt/run.log"
 	@signoff sim $(CONFIG) modulator_sine --corner tt; status=$$?; \
 	$(PYTHON) tools/plot_spectrum.py build/signoff/linsd.sim.modulator_sine/spec --out $(BUILD)/sine/spectrum.png || status=1; \

@@ -19,34 +19,35 @@ BIAS (IBIAS) feeds INTEG1, INTEG2 and QUANT     SEQ (CLK, EN, RSTCNT) -> bias_en
 
 ## Results
 
-The figures below come from the whole sign-off of commit 9e0348c (`.ci/run` on a clean clone,
-schematic; the first integrator's own configuration on its extracted layout), except the power at
-ss_cold and ff_hot, which the sign-off states at tt only and which come from the `signoff sim`
-runs of the same netlist in `runs/function/final.txt`. Rows marked open stand in
-`signoff/pending` with their reasons.
+The figures below come from the whole sign-off of commit 230db41 (`.ci/run` on a clean clone; the
+first integrator extracted in every bench, the other blocks schematic), except the power at
+ss_cold and ff_hot, which the sign-off states at tt only and which come from run F of
+`runs/function/extracted.txt`, the same netlist. signoff labels the rows of this configuration
+"schematic", because every block but the first integrator is simulated from its netlist. Rows
+marked open stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figures tt / ss_cold / ff_hot | Status |
 |---|---|---|---|
-| function_typical, function: SNDR on transistors | at least 66 dB | 76.4 / 71.6 / 67.1 dB | met |
-| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.16 / 0.05 / 0.26 %FS | met |
-| dc_mean_mismatch, five seeds at tt | at most 1.5 %FS | 0.23 to 0.44 %FS | met |
+| function_typical, function: SNDR on transistors | at least 66 dB | 70.1 / 70.0 / 70.0 dB | met |
+| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.13 / 0.04 / 0.25 %FS | met |
+| dc_mean_mismatch, five seeds at tt | at most 1.5 %FS | 0.12 to 0.34 %FS | met |
 | wake_up, EN to DVALID at the default count of 16 | at most 2.0 us (stretch 1.0 us) | 0.31 / 0.31 / 0.31 us | met |
-| power | at most 1.6 mW | 0.647 / 0.539 / 0.750 mW | met |
-| powerdown_current, 200 ns and 10 ms into sleep | at most 2 uA | 0.96 uA (ff_hot) | met |
-| input_noise, .noise estimate | at most 40 uVrms | 30.2 / 25.4 / 34.5 uVrms | met |
-| input_noise_target (own), the noise budget's design target | at most 30 uVrms | 30.2 / 25.4 / 34.5 uVrms | open: missed at tt and ff_hot |
-| noise_x2_centred (own), x2 at the noise bench's operating point | at most 0.1 V | 0.31 / 0.52 / 0.29 mV | met |
-| integ1_pm_dm / integ1_pm_cm | at least 45 deg | 52.7, 101.0 / 51.5, 103.7 / 53.2, 98.2 deg | met |
-| integ1 pm_dm, extracted (`signoff/integ1.toml`) | at least 45 deg | 50.9 / 49.9 / 51.3 deg | met |
-| integ2_pm_dm / integ2_pm_cm | at least 45 deg | 54.9, 107.8 / 54.9, 111.4 / 54.6, 104.4 deg | met |
-| release_common_mode (own), 100 ns after release | at most 50 mV | 5.8 / 4.2 / 13.0 mV | met |
-| startup_common_mode (own), after a 1 us VDD ramp | at most 50 mV | 6.4 / 13.4 / 12.9 mV | met |
-| startup_reference_current (own), peak from a reference, VCM or an input during the ramp | at most 50 uA | 13.7 / 8.3 / 20.6 mA | open: the DAC's well is still on VDD |
-| integ1 peaking, differential / common mode (own) | at most 3 dB | 2.68, 0.38 / 2.73, 0.55 / 2.63, 0.26 dB | met |
-| integ2 peaking, differential / common mode (own) | at most 3 dB | 2.24, 0.42 / 2.20, 0.58 / 2.29, 0.31 dB | met |
-| integ2_swing_gain (own), at 0.25 V a side | at least 40 dB | 44.0 / 43.8 / 44.2 dB | met |
+| power | at most 1.6 mW | 0.646 / 0.538 / 0.750 mW | met |
+| powerdown_current, 200 ns and 10 ms into sleep | at most 2 uA | 0.97 uA (ff_hot) | met |
+| input_noise, .noise estimate | at most 40 uVrms | 28.3 / 23.7 / 32.3 uVrms | met |
+| input_noise_target (own), the noise budget's design target | at most 30 uVrms | 28.3 / 23.7 / 32.3 uVrms | open: missed at ff_hot |
+| noise_x2_centred (own), x2 at the noise bench's operating point | at most 0.1 V | 0.14 / 0.86 / 0.17 mV | met |
+| integ1_pm_dm / integ1_pm_cm, project's extraction | at least 45 deg | 50.6, 106.1 / 49.7, 109.1 / 51.0, 103.0 deg | met |
+| integ1 pm_dm, Magic's netlist (`signoff/integ1.toml`) | at least 45 deg | 49.8 deg at the worst corner | met |
+| integ2_pm_dm / integ2_pm_cm | at least 45 deg | 54.9, 107.9 / 54.8, 111.4 / 54.6, 104.4 deg | met |
+| release_common_mode (own), 100 ns after release | at most 50 mV | 5.9 / 3.8 / 13.0 mV | met |
+| startup_common_mode (own), after a 1 us VDD ramp | at most 50 mV | 6.7 / 7.0 / 12.9 mV | met |
+| startup_reference_current (own), peak from a reference, VCM or an input during the ramp | at most 50 uA | 28.0 / 27.0 / 29.4 uA | met |
+| integ1 peaking, differential / common mode (own) | at most 3 dB | 2.77, 0.64 / 2.81, 0.92 / 2.77, 0.44 dB | met |
+| integ2 peaking, differential / common mode (own) | at most 3 dB | 2.21, 0.45 / 2.17, 0.62 / 2.28, 0.34 dB | met |
+| integ2_swing_gain (own), at 0.25 V a side | at least 40 dB | 44.2 / 44.0 / 44.5 dB | met |
 | bias_ib1 (own) | 9.5 to 10.5 uA | 9.97 / 9.79 / 10.10 uA | met |
-| dac_symmetry (own), driven by linsd_quant | at most 300 ppm | 27 / 95 / 3 ppm | met |
+| dac_symmetry (own), driven by linsd_quant | at most 300 ppm | 26 / 87 / 17 ppm | met |
 | sndr, sndr_stretch, model_agreement | 66 dB, 69 dB, 0.5 %FS | no figure | open: the model is not built |
 | sequencer_route, _setup, _hold | 0, 0 ns, 0 ns | no figure | open: the flow is not built |
 
@@ -56,21 +57,23 @@ the sequencer's flip-flops, which still take every edge.
 
 The SNDR figure comes from one 2,048-bit record with no device noise. In the behavioural loop the
 figure of one design moves over several dB with the start phase alone
-(`runs/function/record_spread.txt`), and its 10th percentile at RC x1.22, the ff_hot end, is
-66.8 dB. We want 68 dB at both ends of the RC range. No coefficient set found in
+(`runs/function/record_spread.txt`). With k0 = 0.75 its 10th percentile is 65.9 dB at RC x0.80
+with the latest feedback, 67.3 dB at x1.22 and 65.4 dB at x1.30, where the ff_hot records on
+transistors sit. We want 68 dB at both ends of the RC range. No coefficient set found in
 `runs/loop/README.txt` reaches it while keeping the late-feedback median at x0.80 and the DC error,
-and the best reaches 67.0 dB (model). The 1.1 dB at ff_hot is a small margin, and the records of
-the row are in `runs/function/`.
+and the best reaches 67.0 dB (model), so the row stands on a record that can move by a few dB
+with any change of the netlist. The records of the row are in `runs/function/`.
 
 With the noise bench's figure added in power to the noiseless record, the SNDR estimate is
-71.7 / 69.9 / 65.9 dB at tt / ss_cold / ff_hot. It is an estimate from two benches of the sign-off above
-(`modulator_sine` and `noise`, schematic), not a simulation with noise. At ff_hot it falls
-below the specification's 66 dB, which the loop model's `sndr` row will judge once it is built.
+68.6 / 68.9 / 68.2 dB at tt / ss_cold / ff_hot. It is an estimate from two benches of the
+sign-off above (`modulator_sine` and `noise`, first integrator extracted), not a simulation with
+noise. The loop model's `sndr` row will judge it once it is built.
 
 ![Spectrum of the bitstream at tt](doc/img/sine_tt.png)
 
-The spectrum comes from the tt bitstream of a `signoff sim` run of commit d746278 (schematic,
-76.4 dB), the netlist of the sign-off above, plotted by `tools/plot_spectrum.py`.
+The spectrum comes from the tt bitstream of a `signoff sim` run of the netlist of the sign-off
+above (first integrator extracted, 70.09 dB, run F of `runs/function/extracted.txt`), plotted by
+`tools/plot_spectrum.py`.
 
 ## Blocks
 
@@ -115,7 +118,7 @@ is kept for the nulling resistors.
 is common-centroid with dummies, C1, Cc, Rin and Rc are drawn as symmetric pairs, and the right
 half of each row is mirrored. The cell measures 152.6 um x 157.0 um (23,955 um2). DRC is clean,
 LVS matches and the differential loop margin on Magic's extracted netlist is at least
-49.9 degrees in the run of `signoff/integ1.toml` within the sign-off above.
+49.8 degrees in the run of `signoff/integ1.toml` within the sign-off above.
 
 `make all` also builds the project's own extraction of the cell,
 `build/extracted/linsd_integ1.merged.spice`, with `tools/merge_extracted.py`. Magic writes one
@@ -140,19 +143,19 @@ other. `signoff sim signoff/linsd.toml BENCH --schematic` runs a bench on the sc
 ## Crossed corners
 
 `make crossings` runs each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C,
-ff 1.32 V -40 C and tt with the passives at both extremes (`runs/crossings.txt`, schematic, the
-netlist of the sign-off above). Every block works there. Three of the project's own rows miss at
-one crossing each, and are listed here rather than mended:
+ff 1.32 V -40 C and tt with the passives at both extremes (`runs/crossings.txt`, the netlist of
+the sign-off above, first integrator extracted, other blocks schematic). Every block works there.
+Two of the project's own rows miss at one crossing each, and are listed here rather than mended:
 
 | Row | Limit | Figure | Crossing |
 |---|---|---|---|
-| integ1_peaking_dm | at most 3 dB | 3.50 dB (margin 47.4 deg) | ff, 1.32 V, -40 C |
-| integ2_peaking_dm | at most 3 dB | 3.15 dB (margin 49.1 deg) | ff, 1.32 V, -40 C |
-| integ2_swing_gain | at least 40 dB | 39.7 dB | ss, 1.08 V, 85 C |
+| integ1_peaking_dm | at most 3 dB | 3.68 dB (margin 45.4 deg) | ff, 1.32 V, -40 C |
+| integ2_peaking_dm | at most 3 dB | 3.14 dB (margin 49.1 deg) | ff, 1.32 V, -40 C |
 
-The two rows that stand open at the locked corners miss at the crossings too: the noise reaches
-34.3 uVrms at ff 1.08 V 85 C against the 30 uVrms target, and VREFP drives 8.6 to 20.6 mA into
-VDD during the ramp at every crossing while the DAC's well stays on VDD.
+The second integrator's swing gain, which missed at ss 1.08 V 85 C on the earlier netlist
+(39.7 dB), now gives 40.1 dB there. The noise target, open at the locked corners, misses at the
+crossings too, with 32.0 uVrms at ff 1.08 V 85 C. The reference current during the ramp stays
+within 33.5 uA at every crossing.
 
 ## Ports of linsd_top
 
@@ -184,7 +187,7 @@ make sine     # the modulator converting a -6 dBFS sine at typical; spectrum in 
 make test     # the tests
 ```
 
-`make sine` runs for about 60 minutes on one core. It draws the spectrum even when the SNDR misses
+`make sine` runs for about 75 minutes on one core. It draws the spectrum even when the SNDR misses
 its limit, and then exits non-zero.
 
 `.ci/run` builds everything, runs `make test`, then `signoff run` on each configuration in
@@ -192,31 +195,31 @@ its limit, and then exits non-zero.
 
 ## CPU budget
 
-Wall time of single `signoff sim` runs of commit d746278 on this 8-core machine, schematic, one
-ngspice thread a run, six to eight runs side by side (the sign-off options, trtol 2):
+Wall time of the runs of the whole `.ci/run` of commit 230db41 on a clean clone, on this 8-core
+machine, one ngspice thread a run, first integrator extracted (the sign-off options, trtol 2):
 
 | Bench | Simulated | Wall time |
 |---|---|---|
-| modulator_sine, each corner | 2,109 cycles, 32.6 us | 61 to 67 min |
-| modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | 18 to 20 min |
-| startup, each corner | 1 us ramp and the first wake-up, 1.7 us | 2 to 2.5 min |
-| powerdown, ff_hot | 0.5 us of conversion, 10 ms of sleep, 1.5 us with CLK running | 6.7 min |
-| noise, each corner | centring search and a 4,991-point linear sweep | about 4 min |
+| modulator_sine, each corner | 2,109 cycles, 32.6 us | 72 to 80 min, each on a core of its own |
+| modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | 43 to 46 min, eight runs on the other five cores at nice 15 |
+| startup, each corner | 1 us ramp and the first wake-up, 1.7 us | 2 to 2.5 min (single runs, schematic, commit d746278) |
+| powerdown, ff_hot | 0.5 us of conversion, 10 ms of sleep, 1.5 us with CLK running | 6.7 min (single run, schematic, commit d746278) |
+| noise, each corner | centring search and a 4,991-point linear sweep | about 4 min (single runs) |
 
-With trtol 1 the sine record took 91 to 99 minutes (`runs/function/attempt2.txt`), more than CI
-can give it, so the sign-off runs at trtol 2, which kept every latch decision of a reltol 1e-4
-reference in the short runs of `runs/tolerances.txt`. On a 4 us cut of the tt sine record, a
-bound of 2 ns or 4 ns on the step instead of 1 ns changed the analysis time by less than 2 %
-(scratch runs of the sign-off deck on the extracted first integrator), because the clock and
-latch edges set the steps, so the 1 ns bound stays.
+The whole `.ci/run` took 83 minutes (4,965 s, exit 0), with `make crossings` running beside it at
+nice 19 for its first hour. The sign-off on the schematic first integrator (commit 9e0348c) took
+59 minutes, with sine runs of 50 to 56 minutes. On the project's extraction a whole sine record
+costs about 1.4 times the schematic's, although a 4 us cut of it cost only 1.06 times
+(`runs/extracted/README.txt`). The landing run of commit dfb5d3e took 86 minutes against 59 here,
+so on a loaded machine the margin to CI's 100 minutes is gone. The next step is the one already
+planned: fewer PSP instances in the sine deck (the quantizer holds 36 % of them) or fewer time
+points a cycle, with the latch's decisions kept.
 
-The whole sign-off runs modulator_sine at three corners and modulator_dc at three corners and five
-mismatch samples at tt. `.ci/run` starts every run at once and lowers all but the three sine runs
-to nice 15, so each sine run keeps a core and the rest share the other five. The whole `.ci/run`
-of commit 9e0348c on a clean clone took 59 minutes, and its sine runs
-took 50 to 56 minutes of wall time and its DC runs 28 to 31. Earlier runs took 78 minutes (commit 4a3f479) and 95 minutes (commit ac03949,
-with 5 to 50 % steal time shown by `top`), so the margin to CI's 100 minutes is small on a loaded
-machine. On the project's extraction of the first integrator a 4 us cut of the tt sine record
-takes 1.06 times the schematic's CPU time, and on Magic's netlist 1.45 times
-(`runs/extracted/README.txt`), so a whole sign-off on the project's extraction would take about
-5 minutes longer (an estimate from that ratio).
+With trtol 1 the sine record took 91 to 99 minutes on the schematic (`runs/function/attempt2.txt`),
+more than CI can give it, so the sign-off runs at trtol 2, which kept every latch decision of a
+reltol 1e-4 reference in the short runs of `runs/tolerances.txt`. On a 4 us cut of the tt sine
+record, a bound of 2 ns or 4 ns on the step instead of 1 ns changed the analysis time by less than
+2 % (scratch runs of the sign-off deck on the extracted first integrator), because the clock and
+latch edges set the steps, so the 1 ns bound stays. `.ci/run` starts every run at once and lowers
+all but the three sine runs to nice 15, so each sine run keeps a core and the rest share the
+other five.
