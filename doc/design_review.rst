@@ -209,7 +209,7 @@ sign-off run is named.
        T/(Rg C1) = 2.3e-3, places the NTF zero near 290 kHz. It adds a DC error, since the loop
        filter then has no pole at DC, and noise gain at the first integrator.
      - moderate
-     - Rg of 4.35 MOhm is a T network of rppd. The behavioural DC error is under 0.08 % 69.97 at
+     - Rg of 4.35 MOhm is a T network of rppd. The behavioural DC error is under 0.08 % FS at
        half scale over the RC range. The first T network (two 100 kOhm arms and a 4.84 kOhm
        bridge a side) raised ``in_uvrms`` at ff_hot from 30.6 to 33.2 uVrms. A 1.1 MOhm
        virtual-ground arm was tried and not kept (Design failures, "Resonator noise at the first
@@ -275,7 +275,9 @@ benches. Cases 28 to 31 are its findings.
        start-up common mode (``runs/noise/attempts.txt``, attempt j). On the extracted first
        integrator the ff_hot sine record missed with k0 = 0.8 on every netlist tried, and the
        records look like RC x1.30 rather than x1.22 there. k0 is now 0.75, which leaves 16 %
-       of the behavioural records at x1.30 below 66 dB instead of 45 %. No coefficient set reached
+       of the behavioural records at x1.30 below 66 dB instead of 45 % (model, a scratch run
+       over 96 start phases, "SNDR at ff_hot on the extracted first integrator" in
+       ``doc/failures.rst``). No coefficient set reached
        a 10th percentile of 68 dB at both ends of the RC range while keeping the late-feedback
        median and the DC error. The best, 67.0 dB, is recorded in ``runs/loop/README.txt``
        (model). The landed set's 10th percentile is 65.9 dB at x0.80 with the latest feedback,

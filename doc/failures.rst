@@ -86,7 +86,10 @@ SNDR at ff_hot on the extracted first integrator
    RC x1.0 to x1.1, ss_cold near x0.80 and ff_hot near x1.30 to x1.40 (scratch script, one
    record each, so a weak fit). At x1.30 and a delay of 0.52 periods, 45 % of the behavioural
    records with k0 = 0.8 fall below 66 dB, against 16 % with k0 = 0.75, which costs the
-   late-feedback condition at x0.80 1.4 dB of median (96 start phases, model). k0 is now 0.75
+   late-feedback condition at x0.80 1.4 dB of median (model: a scratch script that called the
+   record function of ``tools/record_spread.py`` over 96 start phases, 520 to 1470 settling
+   cycles, not committed; the committed ``runs/function/record_spread.txt`` gives the same trend
+   over its own 32 start phases). k0 is now 0.75
    (89.6 kOhm in the sum's direct path), and the sine records gave 70.09 / 69.97 / 70.04 dB
    (``runs/function/extracted.txt``, extracted layout).
 
@@ -96,7 +99,7 @@ Record spread at RC x1.22 below 68 dB
    without losing the late-feedback median at x0.80, the swing of x2 or the DC error. None did,
    so the set stays unchanged (``runs/loop/README.txt``, model figures from
    ``tools/loop_search.py``). A resonator of g = 3.4e-3 gains 0.2 to 0.9 dB there, but raises the
-   DC error from 0.085 to 0.133 %69.97 and lowers the 2^15-bit SQNR at x0.80 from 72.2 to 69.8 dB.
+   DC error from 0.085 to 0.133 %FS and lowers the 2^15-bit SQNR at x0.80 from 72.2 to 69.8 dB.
    With the DC error held, no set of the grids beat the landed one at x1.22 and kept the median.
 
 Common-mode peaking in the first integrator
@@ -413,6 +416,16 @@ Noise bench's operating point at ss_cold with the 1.1 MOhm arm
    resonator's 4.35 MOhm, and the arm's larger bridge changes the path that the stepping takes.
    A nodeset of every integrator node at VCM, and a hundred gmin and source steps, changed
    nothing (scratch runs of the bench's deck). Not fixed.
+
+Sine record on the extracted first integrator dearer than its cut
+   A 4 us cut of the tt sine record on the project's extraction cost 1.06 times the schematic's
+   CPU time (``runs/extracted/README.txt``), and the README estimated about 5 minutes more for a
+   whole sign-off. In the whole ``.ci/run`` of commit 230db41 the sine records took 72 to 80
+   minutes each, against 50 to 56 minutes for the schematic first integrator in the run of
+   commit 9e0348c, about 1.4 times, and the whole run 83 minutes against 59. The same netlist
+   also carries the 1.1 MOhm arm and k0 = 0.75, and no run separated their cost from the
+   extraction's, so the cause is not traced. Not fixed: the whole run is still within CI's
+   100 minutes on this machine, and the README's CPU budget names the cut to make next.
 
 Floating resistor bodies in the extracted first integrator
    In the whole sign-off of ``make extracted`` (commit 672c3c6) the noise bench's operating point
