@@ -50,13 +50,15 @@ cdvalid dvalid 0 20f
 .tran 1n {tstop}
 
 .control
-run
-
-* SEQUENCER
-* EN first rises at 50 ns, and in sleep before it the sequencer holds integ_reset high.
-let alive_at = 40n
+* SEQUENCER AND RUN
+* EN first rises at 50 ns, and in sleep before it the sequencer holds integ_reset high. In the
+* sleep between the wake-ups CLK is stopped low.
+let alive_vdd = 1.2
+set alive_clock = clk
+set alive_enable = en
+set alive_supply = vdd
 set alive_node = xdut.integ_reset
-.include include/sequencer_loaded.ctl
+.include include/sequencer_alive.ctl
 
 * COMMON MODE AFTER RELEASE
 * Each integrator's output common mode 100 ns after integ_reset falls, worst of both wake-ups.

@@ -32,18 +32,19 @@ xdut vinp vinn vcm vrefp vrefn ibias clk en r0 r1 r2 r3 r4 r5 r6 dout dvalid vdd
 cdout dout 0 20f
 cdvalid dvalid 0 20f
 
-.save v(clk) v(dout) v(dvalid) v(xdut.integ_reset) v(vdd) v(vcm) v(vrefp) v(vrefn) v(vibias) i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvibias)
+.save v(clk) v(en) v(dout) v(dvalid) v(xdut.integ_reset) v(vdd) v(vcm) v(vrefp) v(vrefn) v(vibias) i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvibias)
 * The 1 ns step bounds the step between clock edges only; edges take their own small steps.
 .tran 1n 32.6u
 
 .control
-run
-
-* SEQUENCER
+* SEQUENCER AND RUN
 * EN rises at 50 ns, and in sleep before it the sequencer holds integ_reset high.
-let alive_at = 40n
+let alive_vdd = 1.2
+set alive_clock = clk
+set alive_enable = en
+set alive_supply = vdd
 set alive_node = xdut.integ_reset
-.include include/sequencer_loaded.ctl
+.include include/sequencer_alive.ctl
 
 * POWER
 let power_from = 2u

@@ -10,6 +10,14 @@ linsd input-referred noise, loop held in one DAC state
 
 .param vdd=1.2 vcm=0.6 vrefp=1.0 vrefn=0.2
 
+* DC CONVERGENCE
+* 1 TOhm from every node to ground. Without it, at ss_cold (-40 C), 7 of the search's 21
+* operating points, the last among them, fell through gmin and source stepping to ngspice's
+* transient fallback. With it every point converges by gmin or source stepping. 1 TOhm draws
+* 0.6 pA at VCM, and its noise current of 0.13 fA per root hertz is negligible at the bench's
+* nodes.
+.option rshunt=1e12
+
 * INPUT
 * 1 kOhm a side from the bench completes the 20 kOhm input resistor.
 rinp vinp_src vinp 1k

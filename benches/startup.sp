@@ -43,13 +43,18 @@ xdut vinp vinn vcm vrefp vrefn ibias clk en r0 r1 r2 r3 r4 r5 r6 dout dvalid vdd
 cdout dout 0 20f
 cdvalid dvalid 0 20f
 
-.save v(vdd) v(vcm) v(en) v(dvalid) v(xdut.integ_reset)
+.save v(vdd) v(vcm) v(clk) v(en) v(dvalid) v(xdut.integ_reset)
 + v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
 + i(vvrefp) i(vvrefn) i(vvcm) i(vvinp) i(vvinn)
 .tran 1n {ten+(count+16)*period}
 
 .control
-let alive_at = 1.1u
+* SEQUENCER AND RUN
+* VDD is up at 1 us and EN rises at 1.2 us; in between the sequencer holds integ_reset high.
+let alive_vdd = 1.2
+set alive_clock = clk
+set alive_enable = en
+set alive_supply = vdd
 set alive_node = xdut.integ_reset
 .include include/sequencer_alive.ctl
 

@@ -303,10 +303,11 @@ benches. Cases 28 to 31 are its findings.
        sequencer's .vvp, the sequencer's outputs stayed at zero and ``make test`` failed.
      - moderate
      - The cosimulation test links the .vvp into its run folder, as signoff does for the
-       benches, and signoff refuses a bench whose .vvp is missing. The start-up bench and the test
-       quit with an error when integ_reset is low in sleep. The sine and DC benches check the
-       same after their run, so they fail but only at the end. ``make test`` passed in a fresh
-       clone under ``/tmp/Caps/Linsd`` with an empty HOME (commit b6bc588).
-     - ``tests/test_seq_cosim.py`` (``test_cosim_without_its_vvp_stops``,
-       ``test_cosim_without_its_vvp_fails_after_the_run``); ``startup``; own item
-       ``cosim_check_long`` (open)
+       benches, and signoff refuses a bench whose .vvp is missing. Every bench that runs the
+       sequencer, and the test, stops at the first time point in sleep with CLK high and
+       integ_reset low, and quits with an error there; the stop reads node values only, so it
+       leaves the records' time points as they were. ``make test`` passed in a fresh clone under
+       ``/tmp/Caps/Linsd`` with an empty HOME (commit b6bc588).
+     - ``tests/test_seq_cosim.py`` (``test_cosim_without_its_vvp_stops_in_sleep``,
+       ``test_cosim_check_of_an_unsaved_node_fails``); ``startup``, ``modulator_sine``,
+       ``modulator_dc``

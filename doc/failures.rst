@@ -310,11 +310,24 @@ Sequencer lost in a folder with capitals
    a bench whose .vvp is missing before ngspice starts. The start-up bench and the cosimulation
    test stop in sleep, before EN rises, and quit with an error when integ_reset is not high
    (``benches/include/sequencer_alive.ctl``), so a .vvp that exists but does not load fails them
-   too. The sine and DC benches read integ_reset in sleep after the run instead
-   (``benches/include/sequencer_loaded.ctl``), because a stop adds a time point, which re-draws
-   every record. On a 1.5 us cut of the tt sine deck the check left the time points and DOUT
-   unchanged (scratch runs). Those two benches still run to the end before they fail. ``make test`` passed in a fresh clone under ``/tmp/Caps/Linsd`` with an
-   empty HOME (commit b6bc588).
+   too. The sine and DC benches read integ_reset in sleep after the run instead, because a stop
+   adds a time point, which re-draws every record, so those two benches ran to the end before
+   they failed. ``make test`` passed in a fresh clone under ``/tmp/Caps/Linsd`` with an empty
+   HOME (commit b6bc588).
+
+Sequencer check that waited for the end of the run
+   The sine and DC benches, 70 and 30 minutes long, failed a sequencer that had not loaded only
+   after their whole run. ngspice's ``stop when time > 40n`` sets a breakpoint at 40 ns, and a
+   stop at EN's rise followed by ``resume`` kept the first 3,883 time points of a 1.5 us cut of
+   the tt sine deck and then departed from them (11,384 points against 11,394), so either would
+   re-draw the records. A stop on node values alone sets no breakpoint and, while it is not met,
+   no resume follows. Every bench that runs the sequencer now stops at the first time point with
+   CLK high, EN low, VDD up and integ_reset low, and quits with an error there
+   (``benches/include/sequencer_alive.ctl``). On the same cut the new sine deck gave the same
+   11,394 time points, DOUT and integ_reset as the deck without a check, and a deck whose
+   d_cosim names no file stopped at 7.95 ns after 2.6 s (scratch runs of the deck that
+   ``signoff sim`` wrote). The start-up bench, whose stop was at 1.1 us on time, gave the same
+   figures to the last printed digit at all three corners.
 
 Too-small timesteps from trtol 7
    At ss_cold the sine bench stopped 6 ns after EN rose and the DC bench at 2.37 us. 10 aF and
@@ -415,7 +428,14 @@ Noise bench's operating point at ss_cold with the 1.1 MOhm arm
    23.72 uVrms, is the schematic's within 0.2 %. The integrators have no DC feedback but the
    resonator's 4.35 MOhm, and the arm's larger bridge changes the path that the stepping takes.
    A nodeset of every integrator node at VCM, and a hundred gmin and source steps, changed
-   nothing (scratch runs of the bench's deck). Not fixed.
+   nothing (scratch runs of the bench's deck). Scratch runs of the search alone then gave 6
+   fallbacks as it stood, 3 with a nodeset of the quantizer's held master latch, 2 with that and
+   a DC-only path across the second integrator, and none with ``.option rshunt`` at 1 GOhm or
+   1 TOhm. The cause was not traced to one node. Fixed with 1 TOhm from every node to ground in
+   the noise bench: every operating point then converges by gmin or source stepping at each
+   corner, and tt, ss_cold and ff_hot read 28.280 / 23.719 / 32.331 uVrms with it and without
+   it, equal to five digits (``signoff sim signoff/linsd.toml noise`` with it, the ``.ci/run``
+   of commit 230db41 without, both on the extracted first integrator).
 
 Sine record on the extracted first integrator dearer than its cut
    A 4 us cut of the tt sine record on the project's extraction cost 1.06 times the schematic's

@@ -43,8 +43,7 @@ def run_deck(run_dir, deck, extra):
             continue
         text = (CASES / name).read_text().replace("$ROOT", str(ROOT))
         (run_dir / name).write_text(text)
-    for control in ["sequencer_alive.ctl", "sequencer_loaded.ctl"]:
-        shutil.copy(ROOT / "benches" / "include" / control, run_dir)
+    shutil.copy(ROOT / "benches" / "include" / "sequencer_alive.ctl", run_dir)
     for name, text in extra.items():
         (run_dir / name).write_text(text)
 
@@ -155,31 +154,26 @@ def test_cosim_wake_and_sleep(tmp_path):
     assert check_sequence(time, wave) == []
 
 
-def test_cosim_without_its_vvp_stops(tmp_path):
+def test_cosim_without_its_vvp_stops_in_sleep(tmp_path):
     cosim = cosim_netlist(tmp_path, tmp_path / "absent.vvp")
     with pytest.raises(AssertionError, match="d_cosim has not loaded the sequencer"):
         run_deck(tmp_path, "seq_cosim_wake.spice", {"linsd_seq_cosim.spice": cosim})
+    # The stimulus's first CLK high in sleep starts at 15.625 ns and EN rises at 18 ns.
+    log = (tmp_path / "ngspice.log").read_text()
+    stop = re.search(r"integ_reset is low in sleep at (\S+) s", log)
+    assert stop, log[-3000:]
+    assert 15.6e-9 < float(stop.group(1)) < 18e-9
 
 
-def test_cosim_checked_after_the_run(tmp_path):
+def test_cosim_check_of_an_unsaved_node_fails(tmp_path):
     assert VVP.is_file(), f"{VVP} missing, run make seq"
     cosim = cosim_netlist(tmp_path, VVP)
-    time, wave = run_deck(tmp_path, "seq_cosim_loaded.spice", {"linsd_seq_cosim.spice": cosim})
-    assert check_sequence(time, wave) == []
-
-
-def test_cosim_without_its_vvp_fails_after_the_run(tmp_path):
-    cosim = cosim_netlist(tmp_path, tmp_path / "absent.vvp")
-    with pytest.raises(AssertionError, match="d_cosim has not loaded the sequencer"):
-        run_deck(tmp_path, "seq_cosim_loaded.spice", {"linsd_seq_cosim.spice": cosim})
-
-
-def test_cosim_check_without_a_supply_reading_fails(tmp_path):
-    assert VVP.is_file(), f"{VVP} missing, run make seq"
-    cosim = cosim_netlist(tmp_path, VVP)
-    deck = (CASES / "seq_cosim_loaded.spice").read_text().replace("let alive_at = 5n", "let alive_at = 1")
-    with pytest.raises(AssertionError, match="no supply reading"):
-        run_deck(tmp_path, "seq_cosim_late.spice", {"linsd_seq_cosim.spice": cosim, "seq_cosim_late.spice": deck})
+    deck = (CASES / "seq_cosim_wake.spice").read_text().replace("set alive_node = integ_reset",
+                                                                "set alive_node = absent_reset")
+    assert "absent_reset" in deck
+    with pytest.raises(AssertionError, match="nodes are not all saved"):
+        run_deck(tmp_path, "seq_cosim_unsaved.spice",
+                 {"linsd_seq_cosim.spice": cosim, "seq_cosim_unsaved.spice": deck})
 
 
 def test_cells_wake_and_sleep(tmp_path):

@@ -1,16 +1,32 @@
 * SEQUENCER ALIVE
-* Takes the scalar alive_at, a time with EN low and VDD up, and the variable alive_node, the node of
-* integ_reset. Runs the transient, which stops there once. In sleep the sequencer holds integ_reset
-* high. A d_cosim that cannot open its .vvp only warns and leaves every output at zero, so the run
-* would go on without a sequencer, and the deck stops with an error instead.
-stop when time > $&alive_at
+* Takes the variables alive_clock, alive_enable, alive_supply and alive_node (saved nodes: CLK, EN,
+* VDD and integ_reset) and the scalar alive_vdd, the nominal supply, and runs the transient.
+* In sleep the sequencer holds integ_reset high, while a d_cosim that cannot open its .vvp only
+* warns and leaves every output at zero. The run therefore stops at the first time point in sleep
+* with CLK high, VDD up and integ_reset low, and the deck quits with an error there. The stop
+* reads node values only: a stop on time adds a breakpoint to the run, and a stop and resume
+* changes the later time points, and either re-draws the record. A node that is not saved quits
+* with an error too.
+let alive_half = alive_vdd/2
+let alive_up = 0.95*alive_vdd
+stop when $alive_clock > $&alive_half when $alive_enable < $&alive_half when $alive_supply > $&alive_up when $alive_node < $&alive_half
 run
-let alive_last = length(time) - 1
-let alive_level = v($alive_node)[alive_last]
-let alive_supply = v(vdd)[alive_last]
-if alive_level lt alive_supply/2
-  echo "Error: integ_reset is low in sleep, so d_cosim has not loaded the sequencer"
+delete all
+let alive_found = 0
+let alive_found = 1 + 0*(v($alive_clock)[0] + v($alive_enable)[0] + v($alive_supply)[0] + v($alive_node)[0])
+if alive_found lt 1
+  echo "Error: the sequencer check's nodes are not all saved"
   quit 1
 end
-delete all
-resume
+let alive_last = length(time) - 1
+let alive_end = time[alive_last]
+if v($alive_clock)[alive_last] gt alive_half
+  if v($alive_enable)[alive_last] lt alive_half
+    if v($alive_supply)[alive_last] gt alive_up
+      if v($alive_node)[alive_last] lt alive_half
+        echo "Error: integ_reset is low in sleep at $&alive_end s, so d_cosim has not loaded the sequencer"
+        quit 1
+      end
+    end
+  end
+end

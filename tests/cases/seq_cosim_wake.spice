@@ -13,7 +13,10 @@ XSEQ CLK EN RSTCNT0 RSTCNT1 RSTCNT2 RSTCNT3 RSTCNT4 RSTCNT5 RSTCNT6
 .control
 set num_threads=1
 save v(VDD) v(CLK) v(EN) v(BIAS_EN) v(INTEG_RESET) v(DVALID)
-let alive_at = 5n
+let alive_vdd = 1.2
+set alive_clock = clk
+set alive_enable = en
+set alive_supply = vdd
 set alive_node = integ_reset
 .include sequencer_alive.ctl
 wrdata seq_wake.txt v(CLK) v(EN) v(BIAS_EN) v(INTEG_RESET) v(DVALID)
