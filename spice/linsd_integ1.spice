@@ -9,33 +9,33 @@ XMRIN RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 
 * BIAS
 XMPB IB IB VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 10 uA from linsd_bias, gm/ID 9, L = 2u for the flicker noise of the loads
-XMPN NB IB VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 10 uA into the nmos reference
-XMNB NB NB VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 5 uA a 2u finger, gm/ID 14 at tt
-XMT TAIL NB TAILS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 43 uA, Vds near 0.2 V at ss_cold
+XMPN NB IB VDD VDD sg13_lv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; 20 uA into the nmos reference, so NB and its 224 um2 of gates settle within the first reset
+XMNB NB NB VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=13.04u pd=9.52u ; 5 uA a 2u finger, gm/ID 14 at tt
+XMT TAIL NB TAILS VSS sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; 75 uA, twice the first cut for gm1, Vds near 0.29 V at ss_cold
 
 * INPUT PAIR
-XM1 AP VGP TAIL VSS sg13_lv_nmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; gm/ID 21 at 21 uA, gm1 0.46 mS, 90 um2 for flicker noise
-XM2 AN VGN TAIL VSS sg13_lv_nmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; matched to XM1
+XM1 AP VGP TAIL VSS sg13_lv_nmos w=180u l=1.2u ng=6 as=43.2p ad=34.2p ps=242.9u pd=182.3u ; 37 uA, gm1 0.97 mS at tt, 216 um2 for flicker noise
+XM2 AN VGN TAIL VSS sg13_lv_nmos w=180u l=1.2u ng=6 as=43.2p ad=34.2p ps=242.9u pd=182.3u ; matched to XM1
 
 * FIRST-STAGE LOADS
-XML1P AP IB VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; fixed part, 5 uA at gm/ID 9, long for flicker noise
-XML1N AN IB VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; fixed part
-XML2P AP VCTRL VDD VDD sg13_lv_pmos w=18u l=2u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u ; 15 uA steered by the CMFB
-XML2N AN VCTRL VDD VDD sg13_lv_pmos w=18u l=2u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u ; 15 uA steered by the CMFB
+XML1P AP IB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; fixed part, 17 uA; 2u long, since 4u put 320 um2 on IB and IB then settled after the first reset
+XML1N AN IB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; fixed part
+XML2P AP VCTRL VDD VDD sg13_lv_pmos w=18u l=2u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u ; 21 uA steered by the CMFB, area held for the control node's pole
+XML2N AN VCTRL VDD VDD sg13_lv_pmos w=18u l=2u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u ; 21 uA steered by the CMFB
 
 * OUTPUT STAGE
-XMOP VOUTP AP VDD VDD sg13_lv_pmos w=60u l=0.25u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; gm2 1.6 mS at 110 uA, gm/ID 14.5, sets the loop margin
-XMON VOUTN AN VDD VDD sg13_lv_pmos w=60u l=0.25u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; gm2 1.6 mS at 110 uA
-XMSP VOUTP NB SINKP VSS sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u ; 110 uA class A, 3 times the 33 uA into the load at 0.3 V
-XMSN VOUTN NB SINKN VSS sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u ; 110 uA class A
+XMOP VOUTP AP VDD VDD sg13_lv_pmos w=80u l=0.25u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; gm2 2.9 mS at 240 uA, sets the loop margin against the doubled gm1 and Cc
+XMON VOUTN AN VDD VDD sg13_lv_pmos w=80u l=0.25u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; gm2 2.9 mS at 240 uA
+XMSP VOUTP NB SINKP VSS sg13_lv_nmos w=90u l=1u ng=45 as=18.08p ad=16.72p ps=114.1u pd=104.7u ; 240 uA class A
+XMSN VOUTN NB SINKN VSS sg13_lv_nmos w=90u l=1u ng=45 as=18.08p ad=16.72p ps=114.1u pd=104.7u ; 240 uA class A
 
 * COMMON-MODE FEEDBACK
 * The control node carries the gates of the 18u x 2u loads. At 5 uA its pole fell near 17 MHz and
 * left the common-mode loop with 4.6 dB of closed-loop peaking at ss_cold, so it runs at 10 uA.
 * That pole still lies near 25 MHz, where the loop crosses. XRDP and XRDN halve the sense gain so
 * that the crossing falls well below it. They carry no differential signal and no current at
-* balance, and they also halve the sense node's resistance. With the loop gain halved, the diodes
-* were narrowed from 12u to keep the output common mode within 7 mV of VCM.
+* balance, and they also halve the sense node's resistance. The diodes are narrow, so the steered
+* loads carry more than the fixed ones and absorb the tail's spread over the corners.
 XRSP VFBP VCMS VSS rppd w=0.5u l=78.5u ; 40 kOhm sense, light against the 9.2 kOhm load
 XRSN VFBN VCMS VSS rppd w=0.5u l=78.5u ; 40 kOhm sense
 XRDP VCMS VCM VSS rppd w=0.5u l=78.5u ; 40 kOhm, matched to the sense pair for a gain of exactly one half
@@ -43,16 +43,16 @@ XRDN VCMS VCM VSS rppd w=0.5u l=78.5u ; 40 kOhm
 XMC1 VCTRL VCMS CTAIL VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gm/ID 16 at 10 uA, nmos for the 0.6 V common mode
 XMC2 VDUM VCM CTAIL VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to XMC1
 XMCT CTAIL NB CTAILS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=13.04u pd=9.52u ; 20 uA
-XMC3 VCTRL VCTRL VDD VDD sg13_lv_pmos w=11.5u l=2u ng=2 as=3.91p ad=2.185p ps=24.36u pd=12.26u ; diode, 10 uA mirrored 1.57 times, near what the pair leaves the loads at balance
-XMC4 VDUM VDUM VDD VDD sg13_lv_pmos w=11.5u l=2u ng=2 as=3.91p ad=2.185p ps=24.36u pd=12.26u ; balances XMC3
+XMC3 VCTRL VCTRL VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; diode, 10 uA mirrored 2.25 times, near what the pair leaves the loads at balance
+XMC4 VDUM VDUM VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; balances XMC3
 
 * INTEGRATION AND COMPENSATION
 XC1P VGP XN cap_cmim w=32.22u l=32.22u ; C1 1.5625 pF, a1 = T/(Rin C1) = 0.5 with the 1 kOhm source
 XC1N VGN XP cap_cmim w=32.22u l=32.22u ; C1
-XCCP AP XP cap_cmim w=17.27u l=17.27u ; Cc 0.45 pF, OTA unity gain gm1/Cc near 180 MHz
-XCCN AN XN cap_cmim w=17.27u l=17.27u ; Cc
-XRCP XP VFBP VSS rsil w=0.5u l=31.5u ; Rc 450 Ohm, its zero offsets the gm1/Cc pole at tt
-XRCN XN VFBN VSS rsil w=0.5u l=31.5u ; Rc
+XCCP AP XP cap_cmim w=24.5u l=24.5u ; Cc 0.90 pF, raised with gm1 so that gm1/Cc stays above 150 MHz at tt
+XCCN AN XN cap_cmim w=24.5u l=24.5u ; Cc
+XRCP XP VFBP VSS rsil w=0.5u l=25.9u ; Rc 370 Ohm, keeps the zero 1/(Rc (C1 + Cc)) where 450 Ohm put it with the first cut's Cc
+XRCN XN VFBN VSS rsil w=0.5u l=25.9u ; Rc
 
 * INPUT RESISTORS
 XRIP VINP VGP VSS rppd w=0.5u l=37.14u ; Rin 19 kOhm
@@ -89,8 +89,8 @@ XMSLN XN ENB VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * POWER-DOWN CUT-OFFS
 * An NMOS with its gate at VSS still leaks at ff_hot, so each sink and tail has a second device in
 * series that EN turns off.
-XMXT TAILS EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 5 mV at 43 uA, ss_cold
-XMXSP SINKP EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 7 mV at 110 uA, ss_cold
-XMXSN SINKN EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMXT TAILS EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 6 mV at 66 uA, ss_cold
+XMXSP SINKP EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; 4 mV at 225 uA, ss_cold
+XMXSN SINKN EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 XMXC CTAILS EN VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends linsd_integ1
