@@ -461,3 +461,16 @@ Floating resistor bodies in the extracted first integrator
    own netlist, with the bodies floating, is still the one that ``signoff/integ1.toml`` signs off.
    With the project's netlist, the noise bench's operating point converges by dynamic gmin at
    ss_cold, tt and ff_hot (``signoff sim`` runs of commit 1050051, extracted layout).
+
+Start-up common mode of the first integrator at twice its current
+   Attempt j, which doubled the first stage's current for the noise target, missed the start-up
+   row: 66.7 mV at tt and 99.0 mV at ss_cold against 50. A start-up run with the first
+   integrator's inner nodes saved (a scratch copy of the bench's deck at tt and ss_cold, on the
+   project's extraction) showed both integrators' outputs near 0 V for about 150 ns after EN
+   rose. j's fixed loads, 40u/4u for flicker noise, had put 320 um2 of gate on IB1, which the
+   10 uA from linsd_bias had to pull down from VDD, and NB, charged by 10 uA, carries 224 um2 of
+   tail and sink gates. The first integrator's common-mode loop was still ringing when the reset
+   ended, and at ss_cold the second integrator, whose inputs the first had pulled low, was still
+   recovering. Fixed in attempt k: the fixed loads are 20u/2u at the same current and XMPN feeds
+   NB with 20 uA, which gives 15.0 / 13.4 / 35.1 mV, the ff_hot figure being the loop's static
+   error in reset (``runs/noise/attempts.txt``).
