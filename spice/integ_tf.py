@@ -17,23 +17,24 @@ ROOT = Path(__file__).resolve().parent.parent
 CHECK_HZ = 32e6
 
 # SMALL-SIGNAL VALUES
-# integ1 takes gm, gds and gate capacitances from the tt operating point in its loop bench, and
-# junction and wiring capacitances by estimate. integ2 is by estimate from its sizing.
+# integ1 takes gm, gds and the device capacitances from the tt operating point in its loop bench, which
+# runs the project's extraction, and the wiring from that extraction's capacitors, lumped to ground.
+# integ2 is by estimate from its sizing.
 INTEGRATORS = {
     "integ1": {
         "R": 20e3,  # 19 kOhm rppd and the 1 kOhm source
         "Rdac": 40e3,  # DAC legs at the virtual ground, both at VCM on average
         "C": 1.5625e-12,
-        "Cin": 370e-15,  # input pair gate, Rin and DAC leg ends, wiring
-        "gm1": 0.469e-3,
-        "R1": 57e3,
-        "C1": 130e-15,  # output-stage gate, input pair drain and overlap, wiring
-        "gm2": 1.59e-3,
-        "RL": 5.0e3,  # 12 k sum, 40 k of the second integrator, 40 k CMFB sense and the output devices
-        "CL": 175e-15,  # 100 fF of wiring at the next stage, drains and overlaps
-        "Cgd2": 15e-15,
-        "Cc": 0.45e-12,
-        "Rc": 450.0,
+        "Cin": 870e-15,  # input pair gate and overlaps 687 fF, switches, Rin and DAC leg ends, wiring and fringe 165 fF
+        "gm1": 0.967e-3,
+        "R1": 25.9e3,  # mostly the input pair's own gds
+        "C1": 395e-15,  # output-stage gate, input pair and load drains and overlaps, wiring 141 fF
+        "gm2": 2.90e-3,
+        "RL": 3.58e3,  # 12 k sum, 57 k of the second integrator, 40 k CMFB sense and 154 uS of the output devices
+        "CL": 240e-15,  # 100 fF at the next stage, drains and overlaps, wiring
+        "Cgd2": 35e-15,  # output-stage overlap and its fringe
+        "Cc": 0.904e-12,
+        "Rc": 373.0,  # rsil 0.5u x 25.9u with its heads
     },
     "integ2": {
         "R": 40e3,
