@@ -25,14 +25,14 @@ INTEGRATORS = {
         "R": 20e3,  # 19 kOhm rppd and the 1 kOhm source
         "Rdac": 40e3,  # DAC legs at the virtual ground, both at VCM on average
         "C": 1.5625e-12,
-        "Cin": 870e-15,  # input pair gate and overlaps 687 fF, switches, Rin and DAC leg ends, wiring and fringe 165 fF
+        "Cin": 870e-15,  # input pair gate and overlaps 687 fF, reset switch, Rin and DAC leg ends, wiring 165 fF
         "gm1": 0.967e-3,
         "R1": 25.9e3,  # mostly the input pair's own gds
         "C1": 395e-15,  # output-stage gate, input pair and load drains and overlaps, wiring 141 fF
         "gm2": 2.90e-3,
         "RL": 3.58e3,  # 12 k sum, 57 k of the second integrator, 40 k CMFB sense and 154 uS of the output devices
         "CL": 240e-15,  # 100 fF at the next stage, drains and overlaps, wiring
-        "Cgd2": 35e-15,  # output-stage overlap and its fringe
+        "Cgd2": 35e-15,  # output-stage overlap and fringe, wiring from AP to the output
         "Cc": 0.904e-12,
         "Rc": 373.0,  # rsil 0.5u x 25.9u with its heads
     },
