@@ -281,4 +281,5 @@ Not run yet
   swing figure. It needs a longer run or a start from reset.
 - Mismatch of the first integrator alone (the DC bench takes five seeds of the
   whole modulator).
-- Noise at ss_cold. The Rin row at ff_hot was not read out.
+- The noise breakdown at ss_cold. Its total, 21.85 uVrms, is attempt k's figure in
+  ``runs/noise/attempts.txt``.

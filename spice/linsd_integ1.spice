@@ -18,7 +18,7 @@ XM1 AP VGP TAIL VSS sg13_lv_nmos w=180u l=1.2u ng=6 as=43.2p ad=34.2p ps=242.9u 
 XM2 AN VGN TAIL VSS sg13_lv_nmos w=180u l=1.2u ng=6 as=43.2p ad=34.2p ps=242.9u pd=182.3u ; matched to XM1
 
 * FIRST-STAGE LOADS
-XML1P AP IB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; fixed part, 17 uA; 2u long, since 4u put 320 um2 on IB and IB then settled after the first reset
+XML1P AP IB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; fixed part at 16 uA, 2u long so that IB settles within the first reset
 XML1N AN IB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; fixed part
 XML2P AP VCTRL VDD VDD sg13_lv_pmos w=18u l=2u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u ; 21 uA steered by the CMFB, area held for the control node's pole
 XML2N AN VCTRL VDD VDD sg13_lv_pmos w=18u l=2u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u ; 21 uA steered by the CMFB
