@@ -268,11 +268,14 @@ benches. Cases 28 to 31 are its findings.
        100 kOhm arm at the virtual ground, takes 12.4 uV of the noise, and the behavioural
        record's 10th percentile at RC x1.22 is 66.8 dB.
      - serious
-     - Partly fixed. The noise bench now integrates up to 500 kHz, which its decade sweep had cut
-       at 447 kHz. The T network has a 1.1 MOhm virtual-ground arm, which gives 28.3 / 23.7 / 32.3 uVrms
-       (``signoff sim`` runs of the landed netlist, extracted layout), so the 30 uVrms target is still missed
-       at ff_hot. A first integrator at twice the current reached 29.5 uVrms but lost the
-       start-up common mode (``runs/noise/attempts.txt``, attempt j). On the extracted first
+     - Noise fixed, loop spread open. The noise bench now integrates up to 500 kHz, which its
+       decade sweep had cut at 447 kHz. The T network has a 1.1 MOhm virtual-ground arm, which
+       gave 28.3 / 23.7 / 32.3 uVrms with the first cut of the first integrator. The first
+       integrator now runs its first stage at about twice the current, with shorter fixed loads
+       and 20 uA into its NMOS bias so that it settles within the first reset (attempt k in
+       ``runs/noise/attempts.txt``). The whole sign-off of commit 22a34d2, first integrator
+       extracted, gives 26.0 / 21.8 / 29.7 uVrms, function records of 73.9 / 79.0 / 68.9 dB and
+       so an SNDR estimate with noise of 71.3 / 74.4 / 67.6 dB, at 1.05 mW at tt. On the extracted first
        integrator the ff_hot sine record missed with k0 = 0.8 on every netlist tried, and the
        records look like RC x1.30 rather than x1.22 there. k0 is now 0.75, which leaves 16 %
        of the behavioural records at x1.30 below 66 dB instead of 45 % (model, a scratch run
@@ -282,7 +285,7 @@ benches. Cases 28 to 31 are its findings.
        median and the DC error. The best, 67.0 dB, is recorded in ``runs/loop/README.txt``
        (model). The landed set's 10th percentile is 65.9 dB at x0.80 with the latest feedback,
        67.3 dB at x1.22 and 65.4 dB at x1.30 (``runs/function/record_spread.txt``, model).
-     - rows ``input_noise`` and ``input_noise_target`` (pending); ``runs/noise/attempts.txt``;
+     - rows ``input_noise`` and ``input_noise_target``; ``runs/noise/attempts.txt``;
        ``runs/loop/README.txt``; the SNDR estimate with noise in the README
    * - 29
      - VREFP forward-biases the n-wells of the DAC's PMOS switches while VDD is below it: 13.65 mA

@@ -162,7 +162,7 @@ Resonator noise at the first virtual ground
    extracted first integrator gave 65.45 dB at ff_hot, and with the quieter OTA of
    ``runs/noise/f_cc21.diff`` as well 63.66 dB, so ``function`` failed there
    (``runs/function/extracted.txt``). The 1.1 MOhm arm landed with the re-centred direct path
-   ("SNDR at ff_hot on the extracted first integrator"). The noise still misses the 30 uVrms
+   ("SNDR at ff_hot on the extracted first integrator"). The noise still missed the 30 uVrms
    target at ff_hot (next note).
 
 First integrator at twice the current lost its start-up common mode
@@ -172,8 +172,17 @@ First integrator at twice the current lost its start-up common mode
    bench its output common mode at the end of the first reset after the supply ramp sat 67 mV
    off VCM at tt, and the second integrator's 103 mV off at ss_cold, against 50 mV, where the
    landed first integrator gives 6.7 / 7.0 / 12.9 mV (``runs/noise/attempts.txt``, extracted
-   layout). Not fixed: j was not taken, and ``input_noise_target`` stays open at 32.3 uVrms at
-   ff_hot.
+   layout). A start-up run with the first integrator's inner nodes saved (a scratch copy of the
+   bench's deck at tt and ss_cold, on the project's extraction) showed both integrators' outputs
+   near 0 V for about 150 ns after EN rose. j's fixed loads, 40u/4u for flicker noise, had put
+   320 um2 of gate on IB1, which the 10 uA from linsd_bias had to pull down from VDD, and NB,
+   charged by 10 uA, carries 224 um2 of tail and sink gates. The first integrator's common-mode
+   loop was still ringing when the reset ended, and at ss_cold the second integrator, whose
+   inputs the first had pulled low, was still recovering. Fixed in attempt k, which landed: the
+   fixed loads are 20u/2u at the same current and XMPN feeds NB with 20 uA, which gives
+   15.0 / 13.4 / 35.1 mV, the ff_hot figure being the loop's static error in reset. The noise
+   bench then gives 26.0 / 21.8 / 29.7 uVrms (``runs/noise/attempts.txt``, the whole sign-off
+   of commit 22a34d2, extracted layout).
 
 Measurement
 -----------
@@ -461,16 +470,3 @@ Floating resistor bodies in the extracted first integrator
    own netlist, with the bodies floating, is still the one that ``signoff/integ1.toml`` signs off.
    With the project's netlist, the noise bench's operating point converges by dynamic gmin at
    ss_cold, tt and ff_hot (``signoff sim`` runs of commit 1050051, extracted layout).
-
-Start-up common mode of the first integrator at twice its current
-   Attempt j, which doubled the first stage's current for the noise target, missed the start-up
-   row: 66.7 mV at tt and 99.0 mV at ss_cold against 50. A start-up run with the first
-   integrator's inner nodes saved (a scratch copy of the bench's deck at tt and ss_cold, on the
-   project's extraction) showed both integrators' outputs near 0 V for about 150 ns after EN
-   rose. j's fixed loads, 40u/4u for flicker noise, had put 320 um2 of gate on IB1, which the
-   10 uA from linsd_bias had to pull down from VDD, and NB, charged by 10 uA, carries 224 um2 of
-   tail and sink gates. The first integrator's common-mode loop was still ringing when the reset
-   ended, and at ss_cold the second integrator, whose inputs the first had pulled low, was still
-   recovering. Fixed in attempt k: the fixed loads are 20u/2u at the same current and XMPN feeds
-   NB with 20 uA, which gives 15.0 / 13.4 / 35.1 mV, the ff_hot figure being the loop's static
-   error in reset (``runs/noise/attempts.txt``).

@@ -19,33 +19,33 @@ BIAS (IBIAS) feeds INTEG1, INTEG2 and QUANT     SEQ (CLK, EN, RSTCNT) -> bias_en
 
 ## Results
 
-The figures below come from the whole sign-off of commit 230db41 (`.ci/run` on a clean clone; the
+The figures below come from the whole sign-off of commit 22a34d2 (`.ci/run` on a clean clone; the
 first integrator extracted in every bench, the other blocks schematic), except the power at
-ss_cold and ff_hot, which the sign-off states at tt only and which come from run F of
-`runs/function/extracted.txt`, the same netlist. signoff labels the rows of this configuration
-"schematic", because every block but the first integrator is simulated from its netlist. Rows
-marked open stand in `signoff/pending` with their reasons.
+ss_cold and ff_hot, which the sign-off states at tt only and which the same run's sine decks
+printed. signoff labels the rows of this configuration "schematic", because every block but the
+first integrator is simulated from its netlist. Rows marked open stand in `signoff/pending` with
+their reasons.
 
 | Row | Limit | Figures tt / ss_cold / ff_hot | Status |
 |---|---|---|---|
-| function_typical, function: SNDR on transistors | at least 66 dB | 70.1 / 70.0 / 70.0 dB | met |
-| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.13 / 0.04 / 0.25 %FS | met |
-| dc_mean_mismatch, five seeds at tt | at most 1.5 %FS | 0.12 to 0.34 %FS | met |
+| function_typical, function: SNDR on transistors | at least 66 dB | 73.9 / 79.0 / 68.9 dB | met |
+| dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.13 / 0.03 / 0.24 %FS | met |
+| dc_mean_mismatch, five seeds at tt | at most 1.5 %FS | 0.05 to 0.27 %FS | met |
 | wake_up, EN to DVALID at the default count of 16 | at most 2.0 us (stretch 1.0 us) | 0.31 / 0.31 / 0.31 us | met |
-| power | at most 1.6 mW | 0.646 / 0.538 / 0.750 mW | met |
-| powerdown_current, 200 ns and 10 ms into sleep | at most 2 uA | 0.97 uA (ff_hot) | met |
-| input_noise, .noise estimate | at most 40 uVrms | 28.3 / 23.7 / 32.3 uVrms | met |
-| input_noise_target (own), the noise budget's design target | at most 30 uVrms | 28.3 / 23.7 / 32.3 uVrms | open: missed at ff_hot |
-| noise_x2_centred (own), x2 at the noise bench's operating point | at most 0.1 V | 0.14 / 0.86 / 0.17 mV | met |
-| integ1_pm_dm / integ1_pm_cm, project's extraction | at least 45 deg | 50.6, 106.1 / 49.7, 109.1 / 51.0, 103.0 deg | met |
-| integ1 pm_dm, Magic's netlist (`signoff/integ1.toml`) | at least 45 deg | 49.8 deg at the worst corner | met |
-| integ2_pm_dm / integ2_pm_cm | at least 45 deg | 54.9, 107.9 / 54.8, 111.4 / 54.6, 104.4 deg | met |
-| release_common_mode (own), 100 ns after release | at most 50 mV | 5.9 / 3.8 / 13.0 mV | met |
-| startup_common_mode (own), after a 1 us VDD ramp | at most 50 mV | 6.7 / 7.0 / 12.9 mV | met |
-| startup_reference_current (own), peak from a reference, VCM or an input during the ramp | at most 50 uA | 28.0 / 27.0 / 29.4 uA | met |
-| integ1 peaking, differential / common mode (own) | at most 3 dB | 2.77, 0.64 / 2.81, 0.92 / 2.77, 0.44 dB | met |
-| integ2 peaking, differential / common mode (own) | at most 3 dB | 2.21, 0.45 / 2.17, 0.62 / 2.28, 0.34 dB | met |
-| integ2_swing_gain (own), at 0.25 V a side | at least 40 dB | 44.2 / 44.0 / 44.5 dB | met |
+| power | at most 1.6 mW | 1.050 / 0.869 / 1.221 mW | met |
+| powerdown_current, 200 ns and 10 ms into sleep | at most 2 uA | 1.02 uA (ff_hot) | met |
+| input_noise, .noise estimate | at most 40 uVrms | 26.0 / 21.8 / 29.7 uVrms | met |
+| input_noise_target (own), the noise budget's design target | at most 30 uVrms | 26.0 / 21.8 / 29.7 uVrms | met |
+| noise_x2_centred (own), x2 at the noise bench's operating point | at most 0.1 V | 0.02 / 0.18 / 0.18 mV | met |
+| integ1_pm_dm / integ1_pm_cm, project's extraction | at least 45 deg | 52.9, 96.9 / 53.3, 100.3 / 52.4, 93.5 deg | met |
+| integ1 pm_dm, Magic's netlist (`signoff/integ1.toml`) | at least 45 deg | 52.5 deg at the worst corner | met |
+| integ2_pm_dm / integ2_pm_cm | at least 45 deg | 54.8, 107.8 / 54.9, 111.5 / 54.4, 104.3 deg | met |
+| release_common_mode (own), 100 ns after release | at most 50 mV | 15.6 / 8.1 / 35.3 mV | met |
+| startup_common_mode (own), after a 1 us VDD ramp | at most 50 mV | 15.0 / 13.4 / 35.1 mV | met |
+| startup_reference_current (own), peak from a reference, VCM or an input during the ramp | at most 50 uA | 28.0 / 27.1 / 29.4 uA | met |
+| integ1 peaking, differential / common mode (own) | at most 3 dB | 2.73, 0.48 / 2.65, 0.69 / 2.84, 0.34 dB | met |
+| integ2 peaking, differential / common mode (own) | at most 3 dB | 2.22, 0.45 / 2.16, 0.62 / 2.30, 0.33 dB | met |
+| integ2_swing_gain (own), at 0.25 V a side | at least 40 dB | 44.0 / 44.1 / 44.1 dB | met |
 | bias_ib1 (own) | 9.5 to 10.5 uA | 9.97 / 9.79 / 10.10 uA | met |
 | dac_symmetry (own), driven by linsd_quant | at most 300 ppm | 26 / 87 / 17 ppm | met |
 | sndr, sndr_stretch, model_agreement | 66 dB, 69 dB, 0.5 %FS | no figure | open: the model is not built |
@@ -54,6 +54,11 @@ marked open stand in `signoff/pending` with their reasons.
 The sleep current with CLK running through sleep, a figure with no limit, is 29.2 uA at ff_hot
 (a `signoff sim` run of commit 605a5ba, schematic): the quantizer's clock stops with BIAS_EN, and the rest is
 the sequencer's flip-flops, which still take every edge.
+
+The first integrator runs its first stage at about twice the first cut's current, for the noise
+target, and draws 0.40 mW more at tt (`runs/noise/attempts.txt`, attempt k). At ff_hot the common
+mode of its outputs sits 35 mV above VCM in reset and after release, the loop's static error,
+against 7 to 13 mV with the first cut.
 
 The SNDR figure comes from one 2,048-bit record with no device noise. In the behavioural loop the
 figure of one design moves over several dB with the start phase alone
@@ -65,21 +70,20 @@ and the best reaches 67.0 dB (model), so the row stands on a record that can mov
 with any change of the netlist. The records of the row are in `runs/function/`.
 
 With the noise bench's figure added in power to the noiseless record, the SNDR estimate is
-68.6 / 68.9 / 68.2 dB at tt / ss_cold / ff_hot. It is an estimate from two benches of the
+71.3 / 74.4 / 67.6 dB at tt / ss_cold / ff_hot. It is an estimate from two benches of the
 sign-off above (`modulator_sine` and `noise`, first integrator extracted), not a simulation with
 noise. The loop model's `sndr` row will judge it once it is built.
 
 ![Spectrum of the bitstream at tt](doc/img/sine_tt.png)
 
-The spectrum comes from the tt bitstream of a `signoff sim` run of the netlist of the sign-off
-above (first integrator extracted, 70.09 dB, run F of `runs/function/extracted.txt`), plotted by
-`tools/plot_spectrum.py`.
+The spectrum comes from the tt bitstream of the sign-off above (first integrator extracted,
+73.92 dB), plotted by `tools/plot_spectrum.py`.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| linsd_integ1 | `spice/linsd_integ1.spice` | Rin 19 kOhm, C1 1.5625 pF as the outer Miller capacitor, NMOS-input two-stage OTA, Cc 0.45 pF, shared Rc 450 Ohm, CMFB with its sense gain halved by 40 kOhm to VCM, differential reset switches, cut-off devices under every sink and tail, outputs held at VCM in sleep |
+| linsd_integ1 | `spice/linsd_integ1.spice` | Rin 19 kOhm, C1 1.5625 pF as the outer Miller capacitor, NMOS-input two-stage OTA, Cc 0.90 pF, shared Rc 370 Ohm, CMFB with its sense gain halved by 40 kOhm to VCM, differential reset switches, cut-off devices under every sink and tail, outputs held at VCM in sleep |
 | linsd_integ2 | `spice/linsd_integ2.spice` | the same structure with R2 57.1 kOhm and C2 0.78 pF |
 | linsd_sum | `spice/linsd_sum.spice` | rppd sum of 12, 9.8 and 89.6 kOhm for c1/a1, c2/(a1 a2) and k0/2 |
 | linsd_reson | `spice/linsd_reson.spice` | 4.35 MOhm from x2 back to the first virtual ground, as rppd T networks with a 1.1 MOhm arm at the virtual ground, for the NTF zero |
@@ -116,13 +120,14 @@ is kept for the nulling resistors.
 `layout/integ1.py` draws `linsd_integ1` with gdstk and the kit's PCells (`make layout`, plot by
 `make layout-png`). It reads every device's size from `spice/linsd_integ1.spice`. The input pair
 is common-centroid with dummies, C1, Cc, Rin and Rc are drawn as symmetric pairs, and the right
-half of each row is mirrored. The cell measures 152.6 um x 157.0 um (23,955 um2). DRC is clean,
+half of each row is mirrored. The cell measures 209.9 um x 177.0 um (37,143 um2). DRC is clean,
 LVS matches and the differential loop margin on Magic's extracted netlist is at least
-49.8 degrees in the run of `signoff/integ1.toml` within the sign-off above.
+52.5 degrees in the run of `signoff/integ1.toml` within the sign-off above.
 
 `make all` also builds the project's own extraction of the cell,
 `build/extracted/linsd_integ1.merged.spice`, with `tools/merge_extracted.py`. Magic writes one
-PSP instance a finger, 125 with the dummies against 41 in the schematic, and a 4 us cut of the tt
+PSP instance a finger (125 with the dummies against 41 in the schematic for the first cut, 209
+for the present one), and a 4 us cut of the tt
 sine record on it cost 1.45 times the schematic's CPU time. The project's netlist merges the fingers as LVS merges
 them, drops the shorted dummies, keeps every wiring capacitor, puts back the outer gate fringe
 that the kit's cards divide by ng, and moves each resistor body's capacitance onto its own
@@ -131,10 +136,13 @@ signoff accepts it after LVS against the schematic. On the same cut it costs 1.0
 schematic, and it takes the same decisions as Magic's netlist but for one
 swapped pair (`runs/extracted/README.txt`, extracted layout, commit 1050051):
 
-| integ1_loop pm_dm, extracted layout, commit 1050051 | tt | ss_cold | ff_hot |
+| integ1_loop pm_dm, extracted layout of the first cut, commit 1050051 | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Magic's netlist (`signoff/integ1.toml`) | 50.86 | 49.91 | 51.31 deg |
 | project's netlist (`signoff/linsd.toml` with the cell's extracted key) | 50.70 | 49.77 | 51.13 deg |
+
+For the present cut the sign-off above gives at least 52.5 degrees on Magic's netlist and
+52.9 / 53.3 / 52.4 degrees on the project's.
 
 Every bench of `signoff/linsd.toml` runs the project's netlist through the cell's extracted key,
 and `signoff/integ1.toml` signs the cell off on Magic's own netlist, so the two views check each
@@ -143,19 +151,18 @@ other. `signoff sim signoff/linsd.toml BENCH --schematic` runs a bench on the sc
 ## Crossed corners
 
 `make crossings` runs each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C,
-ff 1.32 V -40 C and tt with the passives at both extremes (`runs/crossings.txt`, the netlist of
-the sign-off above, first integrator extracted, other blocks schematic). Every block works there.
-Two of the project's own rows miss at one crossing each, and are listed here rather than mended:
+ff 1.32 V -40 C and tt with the passives at both extremes (`runs/crossings.txt`, commit 5776d50,
+first integrator extracted, other blocks schematic). Every block works there. Two of the
+project's own rows miss at one crossing each, and are listed here rather than mended:
 
 | Row | Limit | Figure | Crossing |
 |---|---|---|---|
-| integ1_peaking_dm | at most 3 dB | 3.68 dB (margin 45.4 deg) | ff, 1.32 V, -40 C |
-| integ2_peaking_dm | at most 3 dB | 3.14 dB (margin 49.1 deg) | ff, 1.32 V, -40 C |
+| integ1_peaking_dm | at most 3 dB | 3.55 dB (margin 48.0 deg) | ff, 1.32 V, -40 C |
+| integ2_peaking_dm | at most 3 dB | 3.16 dB (margin 48.9 deg) | ff, 1.32 V, -40 C |
 
-The second integrator's swing gain, which missed at ss 1.08 V 85 C on the earlier netlist
-(39.7 dB), now gives 40.1 dB there. The noise target, open at the locked corners, misses at the
-crossings too, with 32.0 uVrms at ff 1.08 V 85 C. The reference current during the ramp stays
-within 33.5 uA at every crossing.
+The noise target holds at every crossing, with 29.2 uVrms at ff 1.08 V 85 C at worst. The
+second integrator's swing gain gives 40.1 dB at ss 1.08 V 85 C, and the reference current
+during the ramp stays within 33.5 uA at every crossing.
 
 ## Ports of linsd_top
 
@@ -195,25 +202,25 @@ its limit, and then exits non-zero.
 
 ## CPU budget
 
-Wall time of the runs of the whole `.ci/run` of commit 230db41 on a clean clone, on this 8-core
+Wall time of the runs of the whole `.ci/run` of commit 22a34d2 on a clean clone, on this 8-core
 machine, one ngspice thread a run, first integrator extracted (the sign-off options, trtol 2):
 
 | Bench | Simulated | Wall time |
 |---|---|---|
-| modulator_sine, each corner | 2,109 cycles, 32.6 us | 72 to 80 min, each on a core of its own |
-| modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | 43 to 46 min, eight runs on the other five cores at nice 15 |
+| modulator_sine, each corner | 2,109 cycles, 32.6 us | 55 to 61 min, each on a core of its own |
+| modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | 46 to 47 min, eight runs on the other five cores at nice 15 |
 | startup, each corner | 1 us ramp and the first wake-up, 1.7 us | 2 to 2.5 min (single runs, schematic, commit d746278) |
 | powerdown, ff_hot | 0.5 us of conversion, 10 ms of sleep, 1.5 us with CLK running | 6.7 min (single run, schematic, commit d746278) |
 | noise, each corner | centring search and a 4,991-point linear sweep | about 4 min (single runs) |
 
-The whole `.ci/run` took 83 minutes (4,965 s, exit 0), with `make crossings` running beside it at
-nice 19 for its first hour. The sign-off on the schematic first integrator (commit 9e0348c) took
-59 minutes, with sine runs of 50 to 56 minutes. On the project's extraction a whole sine record
-costs about 1.4 times the schematic's, although a 4 us cut of it cost only 1.06 times
-(`runs/extracted/README.txt`). The landing run of commit dfb5d3e took 86 minutes against 59 here,
-so on a loaded machine the margin to CI's 100 minutes is gone. The next step is the one already
-planned: fewer PSP instances in the sine deck (the quantizer holds 36 % of them) or fewer time
-points a cycle, with the latch's decisions kept.
+The whole `.ci/run` took 65 minutes (exit 0). For its first 25 minutes the machine also ran the
+last 25 minutes of a second whole `.ci/run` (of commit 511443c, which took 70 minutes), and for
+its last 35 minutes `make crossings` at nice 19. The landing run of commit 230db41 took
+70 minutes (4,225 s). On the first cut's extraction the sine records took 72 to 80 minutes
+(commit 230db41), against 50 to 56 minutes for the schematic first integrator (commit 9e0348c),
+and no run separated the cost of the extraction from that of the netlist's other changes. If a
+whole run nears CI's 100 minutes, the planned cut is fewer PSP instances in the sine deck (the
+quantizer holds 36 % of them) or fewer time points a cycle, with the latch's decisions kept.
 
 With trtol 1 the sine record took 91 to 99 minutes on the schematic (`runs/function/attempt2.txt`),
 more than CI can give it, so the sign-off runs at trtol 2, which kept every latch decision of a
