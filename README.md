@@ -207,16 +207,18 @@ machine, one ngspice thread a run, first integrator extracted (the sign-off opti
 
 | Bench | Simulated | Wall time |
 |---|---|---|
-| modulator_sine, each corner | 2,109 cycles, 32.6 us | 55 to 61 min, each on a core of its own |
-| modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | 46 to 47 min, eight runs on the other five cores at nice 15 |
+| modulator_sine, each corner | 2,109 cycles, 32.6 us | 55 to 61 min, each on a core of its own (73 to 79 min in the run of 669c611) |
+| modulator_dc, each corner or sample | two wake-ups at the default count, 10.0 us | 46 to 47 min, eight runs on the other five cores at nice 15 (42 to 45 min) |
 | startup, each corner | 1 us ramp and the first wake-up, 1.7 us | 2 to 2.5 min (single runs, schematic, commit d746278) |
 | powerdown, ff_hot | 0.5 us of conversion, 10 ms of sleep, 1.5 us with CLK running | 6.7 min (single run, schematic, commit d746278) |
 | noise, each corner | centring search and a 4,991-point linear sweep | about 4 min (single runs) |
 
 The whole `.ci/run` took 65 minutes (exit 0). For its first 25 minutes the machine also ran the
 last 25 minutes of a second whole `.ci/run` (of commit 511443c, which took 70 minutes), and for
-its last 35 minutes `make crossings` at nice 19. The landing run of commit 230db41 took
-70 minutes (4,225 s). On the first cut's extraction the sine records took 72 to 80 minutes
+its last 35 minutes `make crossings` at nice 19. The whole `.ci/run` of commit 669c611, which
+differs from 22a34d2 in documents, records and comments only, ran the same decks alone on the
+machine and took 83 minutes, so the same work varies by about a third from run to run here.
+The landing run of commit 230db41 took 70 minutes (4,225 s) against 83 minutes here. On the first cut's extraction the sine records took 72 to 80 minutes
 (commit 230db41), against 50 to 56 minutes for the schematic first integrator (commit 9e0348c),
 and no run separated the cost of the extraction from that of the netlist's other changes. If a
 whole run nears CI's 100 minutes, the planned cut is fewer PSP instances in the sine deck (the
