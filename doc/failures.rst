@@ -336,7 +336,10 @@ Sequencer check that waited for the end of the run
    11,394 time points, DOUT and integ_reset as the deck without a check, and a deck whose
    d_cosim names no file stopped at 7.95 ns after 2.6 s (scratch runs of the deck that
    ``signoff sim`` wrote). The start-up bench, whose stop was at 1.1 us on time, gave the same
-   figures to the last printed digit at all three corners.
+   figures to the last printed digit at all three corners (``signoff sim`` of the first cut on
+   the extracted layout, and the whole ``.ci/run`` of commit 511443c gave every sine and DC figure
+   of commit 230db41 again). A stop written with the number first (``stop when 40n > time``)
+   crashed ngspice 45 with a segmentation fault, so every condition names the node first.
 
 Too-small timesteps from trtol 7
    At ss_cold the sine bench stopped 6 ns after EN rose and the DC bench at 2.37 us. 10 aF and

@@ -153,7 +153,7 @@ With ``--compare`` the script runs the closed integrator on transistors
 (schematic, through ``linsd_bias`` and with ``linsd_integ2`` and the sum
 resistors as load) and writes ``img/integ1_bode.png``. The schematic carries
 no wiring. The plot was made by ``python3 spice/integ_tf.py --compare --corner
-tt`` at commit 1bff56c.
+tt`` at the commit that carries this text.
 
 .. image:: img/integ1_bode.png
 
@@ -172,18 +172,22 @@ Corner   Gain against ideal     Phase against ideal
 ======== ====================== =====================
 model    0.952                  -9.3 deg
 tt       0.957                  -8.9 deg
-ss_cold  0.954                  -10.0 deg
+ss_cold  0.953                  -10.1 deg
 ff_hot   0.962                  -6.9 deg
 ======== ====================== =====================
 
 Each corner is a run of ``python3 spice/integ_tf.py --compare --corner C`` at
-commit 1bff56c (schematic), and the model row is the same in every run. The
+the commit that carries this table (schematic), whose deck loads the integrator
+with the DAC legs of ``linsd_dac`` and the sum resistors of ``linsd_sum``. The
+model row is the same in every run. With the narrower DAC legs and the longer
+second sum leg of commit 1bff56c, ss_cold read 0.954 and -10.0 degrees, and tt
+and ff_hot the same as here. The
 gain sits 1.8 to 3.4 % further from ideal than in the first cut, because the
 larger Cc and the lower Rc shape the response above the nulling zero, and the
 phase is no worse (first cut at commit b89bca3: 0.983 / 0.972 / 0.996 and -9.7 /
 -10.1 / -8.4 degrees at tt / ss_cold / ff_hot, scratch runs of the same deck
 recorded in ``runs/noise/attempts.txt``, section "OTA SPEED OF J"). At ss_cold
-the phase lies on the sizing's 10-degree bound.
+the phase lies just past the sizing's 10-degree bound.
 
 Measured figures
 ----------------

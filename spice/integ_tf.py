@@ -202,17 +202,17 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * DAC LEGS AT VCM
-xrdp gp vcm 0 rppd w=0.5u l=78.5u
-xrdn gn vcm 0 rppd w=0.5u l=78.5u
+xrdp gp vcm 0 rppd w=1u l=155.4u
+xrdn gn vcm 0 rppd w=1u l=155.4u
 
 xi1 inp inn gp gn x1p x1n x1p x1n vcm rst en ib1 vdd 0 linsd_integ1
 
 * NEXT STAGE
 xi2 x1p x1n x2p x2n x2p x2n vcm rst en ib2 vdd 0 linsd_integ2
-xs1p x1p vsum 0 rppd w=0.5u l=23.36u
-xs1n x1n vsum 0 rppd w=0.5u l=23.36u
-xs2p x2p vsum 0 rppd w=0.5u l=27.29u
-xs2n x2n vsum 0 rppd w=0.5u l=27.29u
+xs1p x1p vsum 0 rppd w=0.5u l=23.3u
+xs1n x1n vsum 0 rppd w=0.5u l=23.3u
+xs2p x2p vsum 0 rppd w=0.5u l=19.0u
+xs2n x2n vsum 0 rppd w=0.5u l=19.0u
 vsum vsum vcm 0
 xc1p x1p 0 cparasitic c=100f
 xc1n x1n 0 cparasitic c=100f

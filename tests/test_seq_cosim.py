@@ -176,6 +176,22 @@ def test_cosim_check_of_an_unsaved_node_fails(tmp_path):
                  {"linsd_seq_cosim.spice": cosim, "seq_cosim_unsaved.spice": deck})
 
 
+def test_cosim_check_waits_for_the_supply(tmp_path):
+    # VDD ramps over 40 ns, so at the first CLK high in sleep (15.625 ns) integ_reset follows
+    # VDD below half supply. The check must let the run go on.
+    assert VVP.is_file(), f"{VVP} missing, run make seq"
+    cosim = cosim_netlist(tmp_path, VVP)
+    stimulus = (CASES / "seq_wake_stimulus.spice").read_text()
+    assert "VDD VDD 0 {vdd}" in stimulus
+    stimulus = stimulus.replace("VDD VDD 0 {vdd}", "VDD VDD 0 PWL(0 0 40n {vdd})")
+    time, wave = run_deck(tmp_path, "seq_cosim_wake.spice",
+                          {"linsd_seq_cosim.spice": cosim, "seq_wake_stimulus.spice": stimulus})
+    assert time[-1] > 359e-9
+    moment = (time > 16e-9) & (time < 17e-9)
+    assert np.all(wave["CLK"][moment] > VDD / 2) and np.all(wave["EN"][moment] < VDD / 2)
+    assert np.all(wave["INTEG_RESET"][moment] < VDD / 2)
+
+
 def test_cells_wake_and_sleep(tmp_path):
     assert CELLS.is_file(), f"{CELLS} missing, run make seq"
     time, wave = run_deck(tmp_path, "seq_cells_wake.spice", {"linsd_seq_cells.spice": CELLS.read_text()})

@@ -58,7 +58,8 @@ the sequencer's flip-flops, which still take every edge.
 The first integrator runs its first stage at about twice the first cut's current, for the noise
 target, and draws 0.40 mW more at tt (`runs/noise/attempts.txt`, attempt k). At ff_hot the common
 mode of its outputs sits 35 mV above VCM in reset and after release, the loop's static error,
-against 7 to 13 mV with the first cut.
+against 7 to 13 mV with the first cut (the sign-offs of 22a34d2 and 230db41, first integrator
+extracted).
 
 The SNDR figure comes from one 2,048-bit record with no device noise. In the behavioural loop the
 figure of one design moves over several dB with the start phase alone
