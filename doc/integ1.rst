@@ -139,7 +139,7 @@ XRIP/N       0.5 / 37.14              Rin = 19 kOhm, rppd
 Model and transistors
 ---------------------
 
-``spice/integ_tf.py`` solves the nodal equations of the small-signal circuit of
+``model/integ_tf.py`` solves the nodal equations of the small-signal circuit of
 the thesis' Fig. 4.5, with the DAC legs and the virtual-ground capacitance
 added, and prints its poles, zeros, loop margin and the error at 32 MHz. Its
 integ1 values are the gm, gds and device capacitances of the tt operating point
@@ -153,7 +153,8 @@ With ``--compare`` the script runs the closed integrator on transistors
 (schematic, through ``linsd_bias`` and with ``linsd_integ2`` and the sum
 resistors as load) and writes ``img/integ1_bode.png``. The schematic carries
 no wiring. The plot was made by ``python3 spice/integ_tf.py --compare --corner
-tt`` at the commit that carries this text.
+tt`` at commit ab36959, where the script stood in ``spice/`` (now
+``python3 model/integ_tf.py --compare --corner tt``).
 
 .. image:: img/integ1_bode.png
 
@@ -177,7 +178,7 @@ ff_hot   0.962                  -6.9 deg
 ======== ====================== =====================
 
 Each corner is a run of ``python3 spice/integ_tf.py --compare --corner C`` at
-the commit that carries this table (schematic), whose deck loads the integrator
+commit ab36959 (schematic, now ``model/integ_tf.py``), whose deck loads the integrator
 with the DAC legs of ``linsd_dac`` and the sum resistors of ``linsd_sum``. The
 model row is the same in every run. With the narrower DAC legs and the longer
 second sum leg of commit 1bff56c, ss_cold read 0.954 and -10.0 degrees, and tt
@@ -195,7 +196,7 @@ Measured figures
 The loop figures are from ``signoff sim signoff/linsd.toml integ1_loop --corner
 C --samples 0`` at commit 1bff56c, on the project's extraction unless marked
 schematic (the same command with ``--schematic``). The OTA gain is from the
-transistor runs of ``spice/integ_tf.py`` above.
+transistor runs of the script above.
 
 ================================== ======== ======== ========
 Figure                             tt       ss_cold  ff_hot
