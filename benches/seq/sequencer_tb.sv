@@ -1,4 +1,4 @@
-`timescale 1ns/100fs
+`timescale 1ns / 1fs
 
 module sequencer_tb;
 
@@ -8,12 +8,21 @@ module sequencer_tb;
     localparam int SETTLE_CYCLES = 2;
     localparam realtime WAKE_LIMIT = 2000.0;
 
+    localparam int TRIANGLE_BITS = 256;
+    localparam int WEIGHT_SUM = (TRIANGLE_BITS / 2) * (TRIANGLE_BITS / 2 + 1);  // of min(k, 257 - k)
+    localparam real UNIT_VOLTS = 0.4;           // differential, one U
+    localparam real FULL_SCALE_VOLTS = 0.8;
+    localparam real DC_LIMIT_PCT = 1.5;
+
     logic       clk;
-    logic       en;
+    logic       en = 1'b1;
     logic [6:0] rstcnt;
     wire        bias_en;
     wire        integ_reset;
     wire        dvalid;
+    wire        loop_reset;
+    wire        dout;
+    real        u = 0.0;
 
     logic [6:0] codes [5] = '{7'd0, 7'd1, 7'd48, 7'd122, 7'd127};
     int         limited_counts [5] = '{16, 16, 48, 120, 120};
@@ -26,6 +35,11 @@ module sequencer_tb;
     realtime last_en_change = -1.0;
     realtime en_to_dvalid;
 
+    int      run_bits = 0;                      // read in the present DVALID stretch, up to 256
+    int      weighted_sum = 0;
+    string   run_text = "";
+    int      dc_wakes = 0;
+
     linsd_seq dut (
         .CLK(clk),
         .EN(en),
@@ -34,6 +48,46 @@ module sequencer_tb;
         .integ_reset(integ_reset),
         .dvalid(dvalid)
     );
+
+    // LOOP
+    // The loop is held while BIAS_EN is low as well, as linsd_core holds it in sleep. A sequencer
+    // that misses the fall of EN is then counted by the checks below instead of stopping the model
+    // at the next gap in CLK.
+    assign loop_reset = integ_reset || !bias_en;
+
+    linsd_loop loop (
+        .clk(clk),
+        .integ_reset(loop_reset),
+        .u(u),
+        .dout(dout)
+    );
+
+    // tt values from the block runs of `signoff sim signoff/linsd.toml model --corner tt` at commit
+    // ed44e96 with uncommitted changes, first integrator extracted and the other cells schematic
+    // (runs/model/params_tt.txt). Noise is off, as in the transistor DC bench.
+    task automatic configure_loop();
+        loop.clock_hz = 64000000.0;
+        loop.a1 = 0.473786741572608;
+        loop.dc_gain1 = 242.8918931746558;
+        loop.lag1_ns = 0.8969533227939728;
+        loop.a2 = 0.3389625801518283;
+        loop.dc_gain2 = 184.43944005462345;
+        loop.lag2_ns = 0.5262089548398999;
+        loop.g = 0.0018615197479152138;
+        loop.weight_x1 = 0.1696514;
+        loop.weight_x2 = 0.2074972;
+        loop.weight_direct = 0.04580840279000267;
+        loop.sum_tau_ns = 0.150882;
+        loop.quant_delay_ns = 7.978479960853844;
+        loop.dac_delay_ns = 0.16325272252254058;
+        loop.dac_edge_ns = 0.1795328108102627;
+        loop.dac_high = 0.9919900549569581;
+        loop.dac_low = -0.9919900549069576;
+        loop.noise_density = 9.204313429855065e-08;
+        loop.noise_on = 1'b0;
+        loop.seed = 0;
+        loop.configure();
+    endtask
 
     // CLOCK
     // A stop request takes effect at the end of the current cycle, which
@@ -54,9 +108,6 @@ module sequencer_tb;
         last_fall = $realtime;
     end
 
-    always @(en)
-        last_en_change = $realtime;
-
     always @(posedge dvalid)
         dvalid_rises++;
 
@@ -66,9 +117,34 @@ module sequencer_tb;
     end
 
     always @(bias_en) begin
-        if ($realtime != last_en_change)
+        if ($realtime > 0 && $realtime != last_en_change)
             fail($sformatf("bias_en changed at %0.3f ns without an EN edge", $realtime));
     end
+
+    // HUB
+    // DOUT and DVALID change after the falling edge and are read at the rising edge. Each DVALID
+    // stretch starts a new record of its first 256 bits as +-1, triangularly weighted.
+    always @(posedge clk) begin
+        int weight;
+        if (!dvalid) begin
+            run_bits = 0;
+            weighted_sum = 0;
+            run_text = "";
+        end else if (run_bits < TRIANGLE_BITS) begin
+            run_bits++;
+            weight = run_bits < TRIANGLE_BITS + 1 - run_bits ? run_bits : TRIANGLE_BITS + 1 - run_bits;
+            weighted_sum += dout ? weight : -weight;
+            run_text = {run_text, dout ? "1" : "0"};
+        end
+    end
+
+    // EN
+    // EN is driven through drive_en(), which notes the time before the change. Verilator may run
+    // the bias_en and integ_reset monitors before a monitor on EN itself.
+    task automatic drive_en(input logic level);
+        last_en_change = $realtime;
+        en = level;
+    endtask
 
     // CHECKS
     function automatic void fail(input string message);
@@ -77,14 +153,10 @@ module sequencer_tb;
     endfunction
 
     task automatic check_sleep(input string label);
-        if (bias_en !== 1'b0 || integ_reset !== 1'b1 || dvalid !== 1'b0)
+        if (bias_en != 1'b0 || integ_reset != 1'b1 || dvalid != 1'b0)
             fail($sformatf("%s: sleep outputs bias_en=%b integ_reset=%b dvalid=%b at %0.3f ns",
                            label, bias_en, integ_reset, dvalid, $realtime));
     endtask
-
-    function automatic bit defined(input logic value);
-        return value === 1'b0 || value === 1'b1;
-    endfunction
 
     // Raises EN at the current time and follows the sequence edge by edge.
     // The reset cycles are counted from the edge at which the synchroniser
@@ -99,7 +171,7 @@ module sequencer_tb;
         realtime rise_time;
 
         rstcnt = code;
-        en = 1'b1;
+        drive_en(1'b1);
         rise_time = $realtime;
         edges_at_rise = falling_edges;
         rises_at_start = dvalid_rises;
@@ -107,7 +179,7 @@ module sequencer_tb;
         valid_edge = -1;
 
         #(SAMPLE_DELAY);
-        if (bias_en !== 1'b1 || integ_reset !== 1'b1 || dvalid !== 1'b0)
+        if (bias_en != 1'b1 || integ_reset != 1'b1 || dvalid != 1'b0)
             fail($sformatf("%s: outputs bias_en=%b integ_reset=%b dvalid=%b just after EN rose",
                            label, bias_en, integ_reset, dvalid));
 
@@ -120,20 +192,18 @@ module sequencer_tb;
             if (change_code && edge_number == SYNC_CYCLES + 1)
                 rstcnt = ~code;
 
-            if (!defined(bias_en) || !defined(integ_reset) || !defined(dvalid))
-                fail($sformatf("%s: unknown output after edge %0d", label, edge_number));
-            if (bias_en !== 1'b1)
+            if (bias_en != 1'b1)
                 fail($sformatf("%s: bias_en low after edge %0d", label, edge_number));
 
-            if (release_edge < 0 && integ_reset === 1'b0)
+            if (release_edge < 0 && integ_reset == 1'b0)
                 release_edge = edge_number;
-            else if (release_edge >= 0 && integ_reset !== 1'b0)
+            else if (release_edge >= 0 && integ_reset != 1'b0)
                 fail($sformatf("%s: integ_reset rose again after edge %0d", label, edge_number));
 
-            if (valid_edge < 0 && dvalid === 1'b1) begin
+            if (valid_edge < 0 && dvalid == 1'b1) begin
                 valid_edge = edge_number;
                 en_to_dvalid = $realtime - SAMPLE_DELAY - rise_time;
-            end else if (valid_edge >= 0 && dvalid !== 1'b1) begin
+            end else if (valid_edge >= 0 && dvalid != 1'b1) begin
                 fail($sformatf("%s: dvalid fell after edge %0d", label, edge_number));
             end
         end
@@ -164,7 +234,7 @@ module sequencer_tb;
 
     task automatic sleep_mid_cycle(input string label);
         @(posedge clk);
-        #(PERIOD / 4) en = 1'b0;
+        #(PERIOD / 4) drive_en(1'b0);
         #(SAMPLE_DELAY);
         check_sleep(label);
         repeat (3) @(negedge clk);
@@ -172,16 +242,55 @@ module sequencer_tb;
         check_sleep(label);
     endtask
 
+    // One wake-up at the default count with a DC input of level U, whose first 256 bits with
+    // DVALID high are decoded as the hub decodes them.
+    task automatic dc_wake(input real level, input string label);
+        int  edges;
+        real mean, vin, error_pct;
+
+        u = level;
+        @(posedge clk);
+        #(PERIOD / 4);
+        wake(7'd16, 16, label, 1'b0);
+
+        edges = 0;
+        while (run_bits < TRIANGLE_BITS && edges < TRIANGLE_BITS) begin
+            @(posedge clk);
+            #(SAMPLE_DELAY);
+            edges++;
+        end
+        dc_wakes++;
+        if (run_bits < TRIANGLE_BITS) begin
+            fail($sformatf("%s: %0d bits with DVALID high, %0d needed", label, run_bits, TRIANGLE_BITS));
+        end else begin
+            mean = real'(weighted_sum) / WEIGHT_SUM;
+            vin = UNIT_VOLTS * level;
+            error_pct = (UNIT_VOLTS * mean - vin) / FULL_SCALE_VOLTS * 100.0;
+            if (error_pct < 0.0)
+                error_pct = -error_pct;
+            if (error_pct > DC_LIMIT_PCT)
+                fail($sformatf("%s: DC-mean error %0.4f %%FS", label, error_pct));
+            $display("%s: bits %s", label, run_text);
+            $display("dc_mean_%0d = %0.5f", dc_wakes, mean);
+            $display("dc_vin_%0d = %0.5f", dc_wakes, vin);
+            $display("dc_error_%0d_pct = %0.4f", dc_wakes, error_pct);
+        end
+        sleep_mid_cycle($sformatf("sleep after %s", label));
+    endtask
+
     // SEQUENCE
     initial begin : stimulus
         int edges_before;
         realtime expected_time;
 
-        // Power-up without a clock edge. CLK is parked high from unknown,
-        // which is a rising edge and never a sampling one.
-        #1 clk = 1'b1;
+        configure_loop();
+
+        // Power-up without a clock edge. Verilator has no unknown level, so
+        // EN starts high and falls, and the sequencer_reset bench in Icarus
+        // checks the outputs for unknowns.
+        #1 drive_en(1'b0);
         rstcnt = 7'd48;
-        #1 en = 1'b0;
+        #1 clk = 1'b1;
         #(SAMPLE_DELAY);
         check_sleep("power-up");
         #50;
@@ -205,7 +314,7 @@ module sequencer_tb;
         wake(7'd20, 20, "before clock stop", 1'b0);
         @(negedge clk);
         clock_running = 1'b0;
-        #3 en = 1'b0;
+        #3 drive_en(1'b0);
         #(SAMPLE_DELAY);
         check_sleep("EN low with CLK stopped");
         edges_before = falling_edges;
@@ -220,7 +329,7 @@ module sequencer_tb;
         // 10 ns EN low pulse during conversion
         repeat (3) @(negedge clk);
         @(posedge clk);
-        #2 en = 1'b0;
+        #2 drive_en(1'b0);
         #(SAMPLE_DELAY);
         check_sleep("10 ns EN low pulse");
         #(10.0 - SAMPLE_DELAY);
@@ -236,6 +345,10 @@ module sequencer_tb;
             fail($sformatf("EN to dvalid %0.3f ns, expected %0.3f ns", en_to_dvalid, expected_time));
         $display("en_to_dvalid_ns = %0.3f", en_to_dvalid);
         sleep_mid_cycle("sleep after wake time");
+
+        // DC input at +-0.2 V through the loop
+        dc_wake(0.5, "dc +0.2 V");
+        dc_wake(-0.5, "dc -0.2 V");
 
         $display("errors = %0d", errors);
         $finish(0);
