@@ -63,10 +63,21 @@ Reference current into an unpowered supply
    ss_cold / ff_hot during the 1 us ramp of the start-up bench (sign-off of commit 9e0348c,
    schematic). With the switches in an n-well on VREFP the largest
    current from a reference, VCM or an input over the ramp was 28.4 uA at ss_cold and 30.7 uA at
-   ff_hot (commit b6bc588, schematic). The well is now on VREFP. It landed with the loop's
+   ff_hot (commit b6bc588, schematic). The well was then put on VREFP. It landed with the loop's
    direct path re-centred ("SNDR at ff_hot on the extracted first integrator"), because every
    change re-draws the sine records, and with the extracted first integrator the ff_hot record
    had missed (``runs/function/extracted.txt``).
+
+Leg junctions with the references grounded in sleep
+   With the n-well on VREFP, a hub that grounds VREFP and VREFN in sleep and keeps VCM up
+   forward-biases the drains of the DAC's PMOS switches into the well, because the legs sit near
+   VCM, fed through the input and DAC resistors. A scratch copy of the power-down
+   bench with the references grounded 10 ns after EN falls read 2.18 uA at ff_hot, 0.64 uA of it
+   sunk by VREFP (schematic, 1 ms of sleep). The well now follows the higher of VDD and VREFP
+   through a cross-coupled pair of small PMOS, and the bench reads both cases, 1.028 uA at worst
+   (``signoff sim``, first integrator extracted). Near ss_cold VDD stays within a threshold of
+   VREFP, so neither device conducts and the well floats on its junctions (Design review, case
+   32).
 
 SNDR at ss_cold with late feedback
    With the resonator, ``function`` gave 66.2 dB at ss_cold against 71.1 dB at tt on the

@@ -35,17 +35,25 @@ XMN10 NON ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMN11 GPN NON VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN12 GPN NON VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* WELL SWITCH
+* The PMOS switches' n-well follows the higher of VDD and VREFP. A well on VDD is forward-biased by
+* VREFP when the hub drops VDD with its references up, and a well on VREFP by the legs, which sit
+* near VCM, when it grounds the references in sleep.
+* Near ss_cold VDD is only 0.08 V above VREFP and both devices stay off, so the junctions alone
+* hold the well. It rests near VREFP there and dips by about 0.17 V at each decision, and after a
+* ramp that brings VDD and VREFP up together it sits about 0.4 V below them for milliseconds.
+XMWD WELL VREFP VDD WELL sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries only junction leakage and the well's charge
+XMWR WELL VDD VREFP WELL sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; the same as XMWD, so neither supply order is favoured
+
 * P LEG
 * Q high pulls TAPP to VREFN, so a high decision takes charge out of the P virtual ground.
-* The PMOS switches sit in an n-well on VREFP, not VDD. A well on VDD is forward-biased by the
-* reference whenever the hub drops VDD with its references up, which drew milliamps into VDD.
 * The leg never rises above VREFP and the off gate sits at VDD, so the switch still turns off.
-XMPP TAPP GPP VREFP VREFP sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 235 ohm at tt, matches the NMOS leg
+XMPP TAPP GPP VREFP WELL sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 235 ohm at tt, matches the NMOS leg
 XMPN TAPP GNP VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 230 ohm at tt with 1.0 V of drive
 XRP TAPP OUTP VSS rppd w=1u l=155.4u ; 39.77 kOhm, with the switch 40 kOhm sets the 0.4 V full scale
 
 * N LEG
-XMNP TAPN GPN VREFP VREFP sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMNP TAPN GPN VREFP WELL sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMNN TAPN GNN VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRN TAPN OUTN VSS rppd w=1u l=155.4u
 

@@ -41,6 +41,52 @@ def test_powerdown_window_without_points_is_not_read(tmp_path):
     assert figures["pd_read"] == 0
 
 
+def powerdown_cases_deck(first_ua, second_ua, second_read=True, start=True):
+    """Two runs, as the bench's two cases: VDD draws first_ua in the first and second_ua in the
+    second, in both windows, and VCM, VREFN (sinking) and IBIAS add 0.6 uA to each.
+
+    Without second_read the second run loses the early window's breakpoints, and without start the
+    deck does not set the variables that carry the worst case from one run to the next.
+    """
+    windows = ["let pd_early_from = 0.685u", "let pd_early_to = 0.705u",
+               "let pd_static_from = 9.9m", "let pd_static_to = 10m"]
+    read = [include("powerdown_current.ctl"), include("powerdown_cases.ctl")]
+    lines = ["power-down current, two cases"] + SUPPLIES + [
+        "vwindow window 0 pwl(0 0 0.685u 0 0.695u 1 0.705u 0)",
+        f"iload vdd 0 pwl(0 {first_ua}u 1 {first_ua}u)",
+        "icm vcm 0 0.2u", "irefn 0 vrefn 0.3u", "ibias vibias 0 0.1u",
+        ".tran 1u 10m",
+        ".control"]
+    if start:
+        lines += ["set pd_worst_ua = 0", "set pd_all_read = 1"]
+    lines += ["run"] + windows + read + [f"alter @iload[pwl] = [ 0 {second_ua}u 1 {second_ua}u ]"]
+    if not second_read:
+        lines += ["alter @vwindow[pwl] = [ 0 0 1 0 ]"]
+    lines += ["run"] + windows + read + [
+        "let idd_ua = $pd_worst_ua", "let all_read = $pd_all_read",
+        "print pd_idd_ua idd_ua all_read",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("first_ua, second_ua", [(2.0, 1.0), (1.0, 2.0)])
+def test_powerdown_takes_the_worse_case_either_order(tmp_path, first_ua, second_ua):
+    figures, _ = run_deck(tmp_path, powerdown_cases_deck(first_ua, second_ua))
+    assert figures["pd_idd_ua"] == pytest.approx(second_ua + 0.6, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(2.6, rel=1e-3)
+    assert figures["all_read"] == 1
+
+
+def test_powerdown_case_without_points_is_not_read(tmp_path):
+    figures, _ = run_deck(tmp_path, powerdown_cases_deck(2.0, 1.0, second_read=False))
+    assert figures["all_read"] == 0
+
+
+def test_powerdown_cases_without_their_start_fail(tmp_path):
+    with pytest.raises(ControlRunError):
+        run_deck(tmp_path, powerdown_cases_deck(2.0, 1.0, start=False))
+
+
 # SUPPLY POWER
 
 def power_deck():
