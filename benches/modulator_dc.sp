@@ -48,12 +48,12 @@ cdvalid dvalid 0 20f
 + v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
 * The 1 ns step bounds the step between clock edges only; edges take their own small steps.
 .tran 1n {tstop}
+.csparam alive_vdd = {vdd}
 
 .control
 * SEQUENCER AND RUN
 * EN first rises at 50 ns, and in sleep before it the sequencer holds integ_reset high. In the
 * sleep between the wake-ups CLK is stopped low.
-let alive_vdd = 1.2
 set alive_clock = clk
 set alive_enable = en
 set alive_supply = vdd

@@ -47,11 +47,11 @@ cdvalid dvalid 0 20f
 + v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
 + i(vvrefp) i(vvrefn) i(vvcm) i(vvinp) i(vvinn)
 .tran 1n {ten+(count+16)*period}
+.csparam alive_vdd = {vdd}
 
 .control
 * SEQUENCER AND RUN
 * VDD is up at 1 us and EN rises at 1.2 us; in between the sequencer holds integ_reset high.
-let alive_vdd = 1.2
 set alive_clock = clk
 set alive_enable = en
 set alive_supply = vdd

@@ -147,6 +147,13 @@ def cosim_netlist(run_dir, vvp):
     return text.replace("$ROOT/build/seq/linsd_seq.vvp", "./linsd_seq.vvp")
 
 
+def low_supply_stimulus():
+    """The stimulus at 1.08 V, the supply of ss_cold."""
+    stimulus = (CASES / "seq_wake_stimulus.spice").read_text()
+    assert ".param vdd=1.2\n" in stimulus
+    return stimulus.replace(".param vdd=1.2\n", ".param vdd=1.08\n")
+
+
 def test_cosim_wake_and_sleep(tmp_path):
     assert VVP.is_file(), f"{VVP} missing, run make seq"
     cosim = cosim_netlist(tmp_path, VVP)
@@ -163,6 +170,45 @@ def test_cosim_without_its_vvp_stops_in_sleep(tmp_path):
     stop = re.search(r"integ_reset is low in sleep at (\S+) s", log)
     assert stop, log[-3000:]
     assert 15.6e-9 < float(stop.group(1)) < 18e-9
+
+
+def test_cosim_without_its_vvp_stops_at_the_low_supply(tmp_path):
+    # 1.08 V is the supply of ss_cold, below 0.95 times the nominal 1.2 V, so the check must take
+    # its threshold from the deck's own supply to stop here.
+    cosim = cosim_netlist(tmp_path, tmp_path / "absent.vvp")
+    stimulus = low_supply_stimulus()
+    with pytest.raises(AssertionError, match="d_cosim has not loaded the sequencer"):
+        run_deck(tmp_path, "seq_cosim_wake.spice",
+                 {"linsd_seq_cosim.spice": cosim, "seq_wake_stimulus.spice": stimulus})
+    log = (tmp_path / "ngspice.log").read_text()
+    stop = re.search(r"integ_reset is low in sleep at (\S+) s", log)
+    assert stop, log[-3000:]
+    assert 15.6e-9 < float(stop.group(1)) < 18e-9
+
+
+def test_cosim_check_without_the_supply_fails(tmp_path):
+    assert VVP.is_file(), f"{VVP} missing, run make seq"
+    cosim = cosim_netlist(tmp_path, VVP)
+    deck = (CASES / "seq_cosim_wake.spice").read_text()
+    assert ".csparam alive_vdd = {vdd}\n" in deck
+    deck = deck.replace(".csparam alive_vdd = {vdd}\n", "")
+    with pytest.raises(AssertionError, match="the sequencer check has no supply"):
+        run_deck(tmp_path, "seq_cosim_no_supply.spice",
+                 {"linsd_seq_cosim.spice": cosim, "seq_cosim_no_supply.spice": deck})
+
+
+def test_cosim_check_above_the_supply_fails(tmp_path):
+    # A supply typed into the deck, 1.2 V at a 1.08 V corner, leaves a check that can never stop.
+    assert VVP.is_file(), f"{VVP} missing, run make seq"
+    cosim = cosim_netlist(tmp_path, VVP)
+    stimulus = low_supply_stimulus()
+    deck = (CASES / "seq_cosim_wake.spice").read_text()
+    assert ".csparam alive_vdd = {vdd}\n" in deck
+    deck = deck.replace(".csparam alive_vdd = {vdd}\n", ".csparam alive_vdd = 1.2\n")
+    with pytest.raises(AssertionError, match="VDD never rose above 0.95 times alive_vdd"):
+        run_deck(tmp_path, "seq_cosim_typed_supply.spice",
+                 {"linsd_seq_cosim.spice": cosim, "seq_cosim_typed_supply.spice": deck,
+                  "seq_wake_stimulus.spice": stimulus})
 
 
 def test_cosim_check_of_an_unsaved_node_fails(tmp_path):

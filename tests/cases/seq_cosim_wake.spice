@@ -9,11 +9,11 @@ XSEQ CLK EN RSTCNT0 RSTCNT1 RSTCNT2 RSTCNT3 RSTCNT4 RSTCNT5 RSTCNT6
 + BIAS_EN INTEG_RESET DVALID VDD VSS linsd_seq_cosim
 
 .tran 200p 360n
+.csparam alive_vdd = {vdd}
 
 .control
 set num_threads=1
 save v(VDD) v(CLK) v(EN) v(BIAS_EN) v(INTEG_RESET) v(DVALID)
-let alive_vdd = 1.2
 set alive_clock = clk
 set alive_enable = en
 set alive_supply = vdd
