@@ -35,11 +35,11 @@ cdvalid dvalid 0 20f
 .save v(clk) v(en) v(dout) v(dvalid) v(xdut.integ_reset) v(vdd) v(vcm) v(vrefp) v(vrefn) v(vibias) i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvibias)
 * The 1 ns step bounds the step between clock edges only; edges take their own small steps.
 .tran 1n 32.6u
+.csparam alive_vdd = {vdd}
 
 .control
 * SEQUENCER AND RUN
 * EN rises at 50 ns, and in sleep before it the sequencer holds integ_reset high.
-let alive_vdd = 1.2
 set alive_clock = clk
 set alive_enable = en
 set alive_supply = vdd

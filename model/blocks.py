@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -12,14 +11,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
+import deck  # noqa: E402
 import loop_model  # noqa: E402
+from deck import figures  # noqa: E402
 import measure  # noqa: E402
 
 CLOCK_HZ = 64e6
 PERIOD = 1 / CLOCK_HZ
 UNIT_V = 0.4                    # differential volts in one U, the full scale
 BAND_HZ = (1e3, 500e3)
-RUN_TIMEOUT = 1800
 
 NAMES = loop_model.PARAMETERS
 
@@ -49,8 +49,8 @@ RANGES = {
     "noise_density": (0, 100e-6 / UNIT_V / math.sqrt(BAND_HZ[1] - BAND_HZ[0])),
 }
 
-class BlockError(RuntimeError):
-    """A block run failed, or its result cannot give a parameter."""
+# A block run that failed and a result that cannot give a parameter raise the same error.
+BlockError = deck.DeckError
 
 
 # CORNER
@@ -383,30 +383,15 @@ print sum_tap_step
 
 
 def noise_deck(corner, bench=ROOT / "benches" / "noise.sp"):
-    """The noise bench's own deck, with the corner's header and netlist in place of its cells and parameters."""
-    lines = bench.read_text().splitlines()
-    kept = [lines[0], f".include {corner.header}", f".include {corner.netlist}"]
-    dropped_cells = dropped_params = 0
-    for line in lines[1:]:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("../spice/"):
-            dropped_cells += 1
-            continue
-        if words and words[0].lower() == ".param" and any(word.startswith("vdd=") for word in words):
-            dropped_params += 1
-            continue
-        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("include/"):
-            line = f".include {ROOT / 'benches' / words[1]}"
-        kept.append(line)
-    text = "\n".join(kept) + "\n"
-    if dropped_cells == 0 or dropped_params != 1 or "print in_uvrms" not in text or "\nnoise " not in text:
-        raise BlockError(f"{bench} no longer has the form this run expects (cell includes, one .param "
-                         "line with vdd, a noise analysis and in_uvrms)")
+    """The noise bench's own deck on the corner's header and cells."""
+    text = deck.assemble(bench, corner)
+    if "print in_uvrms" not in text or "\nnoise " not in text:
+        raise BlockError(f"{bench} no longer has the form this run expects (a noise analysis and in_uvrms)")
     return text
 
 
-def fill(deck, corner, **values):
-    text = deck.replace("@HEADER@", str(corner.header)).replace("@NETLIST@", str(corner.netlist))
+def fill(template, corner, **values):
+    text = template.replace("@HEADER@", str(corner.header)).replace("@NETLIST@", str(corner.netlist))
     text = text.replace("@SUM_CONTROL@", str(ROOT / "benches" / "include" / "sum_weights.ctl"))
     for key, value in values.items():
         text = text.replace(f"@{key}@", value)
@@ -424,71 +409,6 @@ def alternating_input(first_edge, cycles, level=1e-3):
         value = level if cycle % 2 == 0 else -level
         points += [(step, -value), (step + 100e-12, value)]
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-
-
-# NGSPICE
-
-def spiceinit(header):
-    """Lines of a .spiceinit for the kit that the header's model libraries come from."""
-    match = re.search(r"^\.lib\s+(\S+)/models/cornerMOSlv\.lib", header.read_text(), re.M)
-    if not match:
-        raise BlockError(f"{header} names no cornerMOSlv.lib, so the kit's folder is unknown")
-    osdi = Path(match.group(1)) / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
-        path = osdi / f"{name}.osdi"
-        if not path.is_file():
-            raise BlockError(f"{path} is missing")
-        lines.append(f"osdi {path}")
-    return "\n".join(lines) + "\n"
-
-
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-# Failed gmin stepping is not among them: ngspice goes on to source stepping and says so. Nor is a
-# singular-matrix warning, after which gmin stepping finds the operating point; one that is never
-# found ends in an iteration limit or an aborted run.
-FAILURE = re.compile(r"^\s*(error|fatal)\b|abort|too small|iteration limit|no such|unknown|cannot|can't|"
-                     r"not available|failed!|measure.*fail", re.I)
-
-
-def figures(log):
-    """The name = value lines that a deck printed, the last text of each name."""
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = match.group(2)
-    return found
-
-
-def check_log(name, returncode, log):
-    if returncode != 0:
-        raise BlockError(f"{name}: ngspice exited with {returncode}:\n{log[-3000:]}")
-    failures = [line for line in log.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise BlockError(f"{name}: ngspice reported:\n" + "\n".join(failures[:10]))
-
-
-def run_deck(corner, name, text):
-    """Runs a deck in its own folder and returns its log; any ngspice failure raises."""
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.iterdir():
-        if old.is_file():
-            old.unlink()
-    (folder / ".spiceinit").write_text(spiceinit(corner.header))
-    (folder / "deck.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_TIMEOUT)
-    except FileNotFoundError:
-        raise BlockError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BlockError(f"{name}: ngspice ran past {RUN_TIMEOUT} s") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    check_log(name, done.returncode, log)
-    return log
 
 
 def need(found, names, run):
@@ -778,8 +698,8 @@ TIMING_SKIP_CYCLES = 4
 FIRST_EDGE = 5e-9
 
 
-def run_integrator(corner, name, deck):
-    log = run_deck(corner, name, fill(deck, corner))
+def run_integrator(corner, name, template):
+    log = deck.run_deck(corner, name, fill(template, corner))
     offset, common = need(figures(log), ("out_dc_v", "out_cm_v"), name)
     if abs(offset) > 0.05 or abs(common) > 0.1:
         raise BlockError(f"{name}: operating point off, output {offset * 1e3:.1f} mV differential, "
@@ -788,7 +708,7 @@ def run_integrator(corner, name, deck):
 
 
 def run_levels(corner):
-    log = run_deck(corner, "levels", fill(LEVELS_DECK, corner))
+    log = deck.run_deck(corner, "levels", fill(LEVELS_DECK, corner))
     names = ("input_v", "input_a", "x2_v", "resonator_a", "dac_high_a", "dac_low_a", "x2_dac_high_a",
              "x2_dac_low_a")
     return dict(zip(names, need(figures(log), names, "levels")))
@@ -796,10 +716,10 @@ def run_levels(corner):
 
 def run_timing(corner):
     stop = FIRST_EDGE + TIMING_CYCLES * PERIOD
-    deck = fill(TIMING_DECK, corner, FIRST_EDGE=f"{FIRST_EDGE:.6g}", HIGH=f"{PERIOD / 2 - 100e-12:.6g}",
+    text = fill(TIMING_DECK, corner, FIRST_EDGE=f"{FIRST_EDGE:.6g}", HIGH=f"{PERIOD / 2 - 100e-12:.6g}",
                 PERIOD=f"{PERIOD:.6g}", PATTERN=alternating_input(FIRST_EDGE, TIMING_CYCLES + 1),
                 STOP=f"{stop:.6g}")
-    run_deck(corner, "timing", deck)
+    deck.run_deck(corner, "timing", text)
     time, clock, q, tap = measure.read_table(corner.folder / "timing" / "timing.txt", 3)
     skip = FIRST_EDGE + TIMING_SKIP_CYCLES * PERIOD
     quant = clock_to_output(time, clock, q, corner.vdd, skip)
@@ -808,13 +728,13 @@ def run_timing(corner):
 
 
 def run_sum(corner):
-    log = run_deck(corner, "sum", fill(SUM_DECK, corner))
+    log = deck.run_deck(corner, "sum", fill(SUM_DECK, corner))
     names = ("sum_tau", "sum_weight_x1", "sum_weight_x2", "sum_weight_tap", "sum_out_step", "sum_tap_step")
     return dict(zip(names, need(figures(log), names, "sum")))
 
 
 def run_noise(corner):
-    log = run_deck(corner, "noise", noise_deck(corner))
+    log = deck.run_deck(corner, "noise", noise_deck(corner))
     (in_uvrms,) = need(figures(log), ("in_uvrms",), "noise")
     return in_uvrms
 

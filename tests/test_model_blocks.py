@@ -327,6 +327,9 @@ def test_combine_refuses_swapped_dac_levels():
 
 # NGSPICE RUNS
 
+CELLS = ("linsd_bias", "linsd_integ1", "linsd_integ2", "linsd_sum", "linsd_reson", "linsd_quant", "linsd_dac")
+
+
 def fake_corner(tmp_path):
     kit = tmp_path / "kit"
     (kit / "models").mkdir(parents=True)
@@ -336,7 +339,8 @@ def fake_corner(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f"* tt\n.lib {kit}/models/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* The cells of bench model\n* linsd_integ1, extracted by the project\n")
+    cells = "".join(f".subckt {name} a b\nr1 a b 1k\n.ends {name}\n" for name in CELLS)
+    netlist.write_text("* The cells of bench model\n* linsd_integ1, extracted by the project\n" + cells)
     folder = tmp_path / "run"
     folder.mkdir()
     return blocks.Corner("tt", 1.2, 27, 0.6, 1.0, 0.2, 1.0, folder, header, netlist)
@@ -477,20 +481,23 @@ def test_decks_fill_every_placeholder(tmp_path):
 def test_noise_deck_is_the_benchs_own(tmp_path):
     corner = fake_corner(tmp_path)
     text = blocks.noise_deck(corner)
+    lines = text.splitlines()
     bench = (ROOT / "benches" / "noise.sp").read_text()
-    assert text.splitlines()[0] == bench.splitlines()[0]
-    assert "../spice/" not in text
-    assert not any(line.startswith(".param vdd=") for line in text.splitlines())
-    for line in text.splitlines():
-        if line.startswith(".include"):
-            assert Path(line.split()[1]).is_file() or line.split()[1] in (str(corner.header), str(corner.netlist))
+    assert lines[0] == bench.splitlines()[0]
+    assert lines[1:3] == [f".include {corner.header}", f".include {corner.netlist}"]
+    assert ".subckt linsd_integ1" not in text
     assert "noise v(x1p,x1n) vdiff lin" in text
+    settings = [line for line in lines if line.startswith(".param vdd=")]
+    assert settings[-1] == ".param vdd=1.2" and lines.index(settings[-1]) > lines.index(".param vdd=1.2 vcm=0.6 vrefp=1.0 vrefn=0.2")
 
 
 def test_noise_deck_refuses_a_changed_bench(tmp_path):
-    bench = tmp_path / "noise.sp"
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "spice").symlink_to(ROOT / "spice")
+    (tmp_path / "benches" / "include").symlink_to(ROOT / "benches" / "include")
+    bench = tmp_path / "benches" / "noise.sp"
     bench.write_text("\n".join(line for line in (ROOT / "benches" / "noise.sp").read_text().splitlines()
-                               if not line.startswith(".param")) + "\n")
+                               if not line.startswith("noise ")) + "\n")
     with pytest.raises(blocks.BlockError, match="form"):
         blocks.noise_deck(fake_corner(tmp_path), bench)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Spectrum plot of a modulator_sine run, from the bitstream that its post wrote."""
+"""Spectrum plot of a modulator_sine run, from the bitstream that the bench wrote."""
 
 import argparse
 import sys
