@@ -314,3 +314,105 @@ benches. Cases 28 to 31 are its findings.
      - ``tests/test_seq_cosim.py`` (``test_cosim_without_its_vvp_stops_in_sleep``,
        ``test_cosim_check_of_an_unsaved_node_fails``); ``startup``, ``modulator_sine``,
        ``modulator_dc``
+
+Review of the extracted design
+------------------------------
+
+The landed design, with the first integrator extracted in every bench, was read with
+single-corner runs of scratch copies of its benches, and the plan's new parts were worked through
+by hand and with behavioural records. Its findings start at case 32. The figures of the repairs
+come from ``signoff sim`` runs of single benches of ``signoff/linsd.toml``, which simulate the
+first integrator from the project's extraction and the other blocks from their schematics, unless
+a scratch run is named. Cases 36 and 37 concern the C2 tuning, which is not built yet, and are not
+listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 32
+     - With VREFP and VREFN grounded in sleep and VCM up, the DAC's legs sit near VCM, fed
+       through the input and DAC resistors, and forward-bias the drains of the PMOS switches
+       into their n-well, which was on VREFP (0 V then). A scratch copy of the new ``powerdown``
+       on the old DAC (schematic, 1 ms of sleep) read 2.18 uA 200 ns into sleep and 2.16 uA after
+       1 ms at ff_hot, with 0.64 uA sunk by VREFP. Case 29's fix had traded one supply order for
+       the other.
+     - serious for a hub that grounds its references in sleep
+     - The n-well follows the higher of VDD and VREFP through two small PMOS, one from VDD gated
+       by VREFP and one from VREFP gated by VDD. ``powerdown`` at ff_hot now reads 1.025 / 0.949 uA
+       with the references up and 1.028 / 0.952 uA with them grounded (200 ns / 10 ms), so
+       ``idd_ua`` is 1.028 uA (1.02 uA before), and 29.21 uA with CLK running.
+       ``startup_reference_current`` gives 29.38 uA at ff_hot and 27.12 uA at ss_cold (29.4 and
+       27.1 before). ``dac_symmetry`` gives 31.5 / 42.4 / 2.8 ppm at tt / ss_cold / ff_hot (26 /
+       87 / 17 before), and ``sum_direct_weight`` 1.0082 / 1.0101 / 1.0067, as before. Near
+       ss_cold both well devices stay off and the junctions alone hold the well. In a scratch copy
+       of ``dac`` it rests at 0.97 V at ss_cold, 1.14 V at tt and 1.32 V at ff_hot and dips by
+       up to 0.2 V at each decision, which forward-biases a junction by 0.28 V at most. In
+       scratch runs of the DAC alone, ramps of VDD or of the references alone forward-bias no
+       junction by more than 0.13 V, but a 1 us ramp that brings VDD and VREFP up together does
+       by 0.36 / 0.44 / 0.24 V, and at ss_cold the well is still 0.11 V below VREFP 10 ms later.
+     - ``powerdown`` at ff_hot, row ``powerdown_current``, which takes the larger of the two
+       cases (``benches/include/powerdown_cases.ctl``, ``tests/test_bench_control.py``);
+       ``startup``, row ``startup_reference_current``
+   * - 33
+     - The SNDR with noise at ff_hot held 66 dB only on a favourable record: one 2,048-bit record
+       with the noise bench's figure added in power. Long behavioural records at RC x1.22 to x1.30,
+       where the ff_hot transistor records sit, gave 65.9 to 67.4 dB with noise.
+     - serious
+     - Measured on the loop model with parameters from block runs at each corner: ``sndr`` reads
+       70.57 / 70.32 / 66.62 dB at tt / ss_cold / ff_hot (model, ``signoff sim`` of ``model``),
+       so the row is met with 0.6 dB of margin at ff_hot. With the tt parameters scaled, the model
+       gives 65.91 dB at RC x1.30 (``runs/model/rc.txt``). The repair is the C2 tuning by a
+       pin-set code, which comes next and is not built yet.
+     - row ``sndr`` at every corner; ``make model-rc``
+   * - 34
+     - The sequencer check of every bench that runs the sequencer stopped only with VDD above 0.95
+       times a typed 1.2 V, so it could not fire at ss_cold (1.08 V). A start-up deck whose
+       d_cosim link names a missing file stopped at tt and ran through at ss_cold with exit 0,
+       failing only later in its measures.
+     - minor
+     - The check takes the corner's supply from each deck's ``vdd`` parameter through
+       ``.csparam alive_vdd = {vdd}``, and quits with an error when the deck sets none or when
+       VDD never rises above the threshold. On the ss_cold start-up deck that ``signoff sim``
+       wrote, a link to a missing .vvp now stops the run at 0.95 us with exit 1, where the old
+       check ran to the end with exit 0 (scratch runs). On the ff_hot start-up deck the old and
+       the new check gave the same 7,633 time points and the same CLK and integ_reset.
+     - ``tests/test_seq_cosim.py`` (``test_cosim_without_its_vvp_stops_at_the_low_supply``,
+       ``test_cosim_check_without_the_supply_fails``, ``test_cosim_check_above_the_supply_fails``);
+       ``startup``, ``modulator_sine``, ``modulator_dc``
+   * - 35
+     - The model's only check against the transistors, the DC mean, cannot see the loop's
+       delay, which decides the SNDR: at ss_cold the SQNR falls from 72.3 dB at 0.52 T to 68.5 dB
+       at 0.64 T while the DC mean moves by 0.024 %FS.
+     - serious
+     - The block runs give each integrator's gain, DC gain and excess phase from its AC response
+       with its real loads, the sum node's time constant, the quantizer's delay from the rising
+       edge and the DAC driver's delay and edges (``model/blocks.py``). The ``modulator_sine``
+       bench fits the effective feedback delay and RC scale of its own 2,048-bit record to the
+       shape of its out-of-band noise, in six bands from 0.6 to 32 MHz, against a grid of the
+       drawn loop with ideal blocks (``model/noise_fit.py``). On another core it runs the same
+       block runs and 32 model records of different start phases, fits them the same way, and
+       prints the Mahalanobis distance between the record's fit and the model's, in units of the
+       spread of single-record fits. One record places the delay to about 0.07 T at RC x0.80 and
+       less well at large RC, so the window is three of those spreads. ``signoff sim`` runs of
+       ``modulator_sine`` (first integrator extracted, other blocks schematic) read 2.78 at tt
+       (record 0.40 T and x0.975, model 0.55 T and x1.025), 2.98 at ss_cold (record 0.59 T and
+       x0.875, model 0.55 T and x0.80) and 1.35 at ff_hot (record 0.72 T and x1.35, model 0.54 T
+       and x1.225). The row is met at every corner but close to its window at tt and ss_cold,
+       where the record's fit falls on either side of the model's, so one record does not show a
+       bias of the model's delay.
+     - own row ``model_fit`` at every corner; ``tests/test_noise_fit.py``
+   * - 38
+     - ``model_agreement`` cannot be folded into the DC bench, since the locked row names its own
+       bench, and it costs transistor runs of its own on the shared cores.
+     - minor
+     - ``model_agreement`` is a command bench with one wake-up at each of +0.2 V and -0.2 V on
+       transistors and the model from block runs at the same corner. It reads 0.0121 / 0.0424 /
+       0.0061 %FS at tt / ss_cold / ff_hot (``signoff sim``). Its CPU time and the sine record's
+       with the well switch are in the README's CPU budget.
+     - the README's CPU budget; ``.ci/run`` within 100 minutes
