@@ -85,7 +85,8 @@ No limit was eased for any of them.
      - moderate
      - The weight from the switched node is k0/2 (96 kOhm against 12 kOhm for c1/a1). The model,
        once built, takes the three weights from a block simulation.
-     - bench ``sum``, row ``sum_direct_weight``; model (not built yet, listed as pending)
+     - bench ``sum``, row ``sum_direct_weight``; the ``model`` bench, whose block runs take the
+       three weights from a run of ``linsd_sum`` with the preamplifier as load
 
 The plan's review also looked at reset-mode stability, the sequencer's leakage, the residue of the
 256-bit triangular mean, and the power, noise and DC-mean budgets after cases 1 and 4, by hand
@@ -413,6 +414,7 @@ listed here.
      - minor
      - ``model_agreement`` is a command bench with one wake-up at each of +0.2 V and -0.2 V on
        transistors and the model from block runs at the same corner. It reads 0.0121 / 0.0424 /
-       0.0061 %FS at tt / ss_cold / ff_hot (``signoff sim``). Its CPU time and the sine record's
-       with the well switch are in the README's CPU budget.
+       0.0061 %FS at tt / ss_cold / ff_hot (``signoff sim``, and the same in the whole
+       ``.ci/run`` of commit b80f447). In that run it took 34 to 35 minutes a corner at nice 15,
+       the sine records 65 to 70 minutes with the well switch, and the whole run 80 minutes.
      - the README's CPU budget; ``.ci/run`` within 100 minutes

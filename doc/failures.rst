@@ -220,8 +220,45 @@ Quantizer hold margin read too early
    CK is near its threshold. The sampling edge is now taken at 10 % of supply. The lost decisions
    are caught by ``quantizer_decisions`` in either case.
 
+Integrator fit weighted towards the clock
+   The first fit of the integrators' AC responses, a least-squares fit of one integrator pole
+   and one excess pole weighted towards 64 MHz, missed the first integrator at ff_hot, because
+   the real integrators leave more than one pole near the clock (+17 % in magnitude for the
+   first and -20 to -41 % for the second there). The gain is now taken in the mid band, the DC
+   gain at the low end and the lag from the excess phase up to the clock, and the misfit is
+   judged up to 16 MHz in magnitude and 32 MHz in phase. The deviation at the clock is written
+   beside each parameter (``model/blocks.py``, ``tests/test_model_blocks.py``).
+
+Noise-shape fit of one record
+   The first fit of a record's delay and RC scale used the noise in two bands, 0.6 to 2 MHz and
+   2 to 8 MHz, with each band's spread taken alone. Records of the same loop at 0.52 T and
+   RC x0.80 with other start phases fitted anywhere from 0.59 to 0.72 T, since a later
+   feedback and a larger RC shape those two bands alike. Six bands from 0.6 to 32 MHz and a
+   Mahalanobis distance with the shares' pooled covariance brought the single-record spread to
+   about 0.07 T at x0.80, and the sine bench judges the record by its distance from the model in
+   delay and RC scale together, with the covariance of the model's single-record fits
+   (``model/noise_fit.py``, ``tests/test_noise_fit.py``).
+
 Benches
 -------
+
+Planted sum fault stopped the model bench
+   A first planted fault for the model's SNDR swapped the lengths of the sum's x2 and
+   direct-path resistors. At tt the model bench then stopped instead of reading a low SNDR: the
+   block runs' log checker took ngspice's "singular matrix" warning, which gmin stepping resolved,
+   for a failure, and the first integrator's fit missed its response by 23 %, because x1 then
+   feeds back to the first virtual ground through the sum and a 9.8 kOhm direct path. A fault
+   that stops a bench is no catch. The checker now passes a singular-matrix warning and fails on
+   an iteration limit or an aborted run, the sum's weights are bounded only against a lost
+   prefix, and the planted fault is C2 at half its value, which the model reads as 51.3 dB at tt
+   (``tests/faults/integ2_c2_halved.patch``).
+
+Sine record without its bench's name on the command line
+   The command benches first ran ngspice on ``deck.sp`` from the run folder. The sine record's
+   command line then no longer held ``modulator_sine``, so ``tools/sines_first.sh`` would have
+   lowered it to nice 15 with the DC runs in CI. The full path of the deck now goes on the
+   command line. This was found by reading the process list during single-bench runs, before a
+   CI run.
 
 Input resistors in the shared supply include
    The 1 kOhm input resistors sat in ``benches/include/supplies.sp``, so the sum bench, which

@@ -172,29 +172,34 @@ record bit for bit.
 Figures
 -------
 
-The runs below use the landed test case, so they are model figures for
-estimated block values, not for a corner. Each is recorded in ``runs/model/``
-with its command and parameter values.
+The runs below use the parameters of the block runs at tt (``runs/model/params_tt.txt``, made by
+``signoff sim signoff/linsd.toml model --corner tt``, first integrator extracted, other blocks
+schematic), so they are model figures. Each is recorded in ``runs/model/`` with its command and
+parameter values. The RC rows divide a1, a2 and g by the scale.
 
 ================================================= ==========================
-Figure                                            Model, landed test case
+Figure                                            Model, tt parameters
 ================================================= ==========================
-SNDR at -6 dBFS, lowest of four tones, with noise 70.55 dB
-SQNR, same tones, noise off                       73.28 dB
-SNDR with noise at RC x0.80 / x1.30               67.12 / 67.41 dB
-SQNR at RC x0.80 / x1.30                          68.13 / 69.04 dB
-peak SNDR over level, with noise                  71.81 dB at -4 dBFS
-DC-mean error at +-0.2 V, noise off               0.061 %FS
+SNDR at -6 dBFS, lowest of four tones, with noise 70.57 dB
+SQNR, same tones, noise off                       71.91 dB
+SNDR with noise at RC x0.80 / x1.30               69.72 / 65.91 dB
+SQNR at RC x0.80 / x1.30                          71.13 / 66.52 dB
+peak SNDR over level, with noise                  72.20 dB at -4 dBFS
+DC-mean error at +-0.2 V, noise off               0.145 %FS
 ================================================= ==========================
 
-The SNDR rows come from ``make model-level`` and ``make model-rc`` and the DC
-row from ``make model-dc``. The ideal loop's SQNR over the four tones (2^16
-bits, -6 dBFS) is 69.61 to 70.79 dB (mean 70.14 dB) against 68.92 to 70.16 dB
-(mean 69.81 dB) for the discrete-time (1 - z^-1)^2 loop on the same input, from
-the model's test.
+The SNDR rows come from ``make model-level`` and ``make model-rc`` and the DC row from
+``make model-dc``. The level sweep's -6 dBFS is 0.501 U, so it reads 70.07 dB there. At -80 dBFS
+no tone shows above the noise, and the sweep records that row as failed. The ideal loop's SQNR
+over the four tones (2^16 bits, -6 dBFS) is 69.61 to 70.79 dB (mean 70.14 dB) against 68.92 to
+70.16 dB (mean 69.81 dB) for the discrete-time (1 - z^-1)^2 loop on the same input, from the
+model's test.
 
-A feedback delay taken from the falling edge instead of the rising one
-(quant_delay_ns 0.19 instead of 8.0) lowers the landed loop's SQNR from
+The landed test case (``tests/cases/model_landed.params``, estimated block values) gave 70.55 dB
+with noise and 73.28 dB without.
+
+On the landed test case, a feedback delay taken from the falling edge instead of the rising one
+(quant_delay_ns 0.19 instead of 8.0) lowers the SQNR from
 73.28 dB to 67.10 dB (lowest of the four tones, noise off), while the DC-mean
 error at 0.2 V moves only from 0.061 to 0.079 %FS. Half a period too much gives
 61.18 dB and 0.121 %FS. These are scratch runs of ``model/loop_model.py``; the
