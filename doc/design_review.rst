@@ -399,7 +399,8 @@ listed here.
        drawn loop with ideal blocks (``model/noise_fit.py``). On another core it runs the same
        block runs and 32 model records of different start phases, fits them the same way, and
        prints the Mahalanobis distance between the record's fit and the model's, in units of the
-       spread of single-record fits. One record places the delay to about 0.07 T at RC x0.80 and
+       spread of single-record fits. In scratch runs of the fit on the ideal loop (model), one
+       record placed the delay to about 0.07 T at RC x0.80 and
        less well at large RC, so the window is three of those spreads. ``signoff sim`` runs of
        ``modulator_sine`` (first integrator extracted, other blocks schematic) read 2.78 at tt
        (record 0.40 T and x0.975, model 0.55 T and x1.025), 2.98 at ss_cold (record 0.59 T and

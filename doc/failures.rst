@@ -233,9 +233,9 @@ Noise-shape fit of one record
    The first fit of a record's delay and RC scale used the noise in two bands, 0.6 to 2 MHz and
    2 to 8 MHz, with each band's spread taken alone. Records of the same loop at 0.52 T and
    RC x0.80 with other start phases fitted anywhere from 0.59 to 0.72 T, since a later
-   feedback and a larger RC shape those two bands alike. Six bands from 0.6 to 32 MHz and a
-   Mahalanobis distance with the shares' pooled covariance brought the single-record spread to
-   about 0.07 T at x0.80, and the sine bench judges the record by its distance from the model in
+   feedback and a larger RC shape those two bands alike (scratch runs of the fit on the ideal
+   loop, model). Six bands from 0.6 to 32 MHz and a Mahalanobis distance with the shares' pooled
+   covariance brought the single-record spread to about 0.07 T at x0.80 in the same runs, and the sine bench judges the record by its distance from the model in
    delay and RC scale together, with the covariance of the model's single-record fits
    (``model/noise_fit.py``, ``tests/test_noise_fit.py``).
 
@@ -259,6 +259,21 @@ Sine record without its bench's name on the command line
    lowered it to nice 15 with the DC runs in CI. The full path of the deck now goes on the
    command line. This was found by reading the process list during single-bench runs, before a
    CI run.
+
+Sequencer bench's monitors ahead of EN in Verilator
+   Moved to Verilator, ``sequencer_tb`` reported 35 failures that Icarus had never shown: the
+   monitors of bias_en and integ_reset ran before the one that records EN's last change, so an
+   output that followed EN read as a change without an EN edge. The bench now drives EN through a
+   task that records the time of each change before it drives the pin. The Icarus and Verilator
+   benches then gave the same wake-up lines.
+
+Loop model stopped by the planted sleep fault
+   With the sequencer patched to wait for a clock edge before sleeping, integ_reset stayed low
+   while CLK was stopped, and the loop model, which refuses edges that are not half a period
+   apart out of reset, ended the bench with a fatal error instead of a count. A bench that
+   crashes does not catch the fault. In the core, BIAS_EN low holds both integrators and stops
+   the quantizer's clock, so the bench now holds the model in reset while BIAS_EN is low as well,
+   and the fault reads 18 errors.
 
 Input resistors in the shared supply include
    The 1 kOhm input resistors sat in ``benches/include/supplies.sp``, so the sum bench, which

@@ -111,7 +111,7 @@ the sum node's exact response to every DAC ramp still in flight.
 
 With this scheme the substep count sets only where the feedback charge lands
 within a substep as seen by the lagged x1 and x2, and the noise bandwidth. We
-compared builds with 4, 8, 16, 32 and 64 substeps on the landed test case
+compared scratch builds with 4, 8, 16, 32 and 64 substeps on the landed test case
 (noise off, 2^16 bits at tone bin 129 after 512). 16, 32 and 64 gave the same
 bitstream bit for bit, 8 departed from it after 4,457 bits and 4 after 15. The
 lowest SQNR of the four tones was 73.28 dB with 16 to 64 substeps and 73.54 dB

@@ -154,14 +154,17 @@ transistors on the shape of the record's out-of-band noise. `model/noise_fit.py`
 effective feedback delay and RC scale of a 2,048-bit record to its noise in six bands from 0.6
 to 32 MHz, against a grid of the drawn loop with ideal blocks. The sine bench fits the transistor
 record and the model's own records that way, and `fit_distance` is the Mahalanobis distance
-between the two fits, in units of the spread of single-record fits of the model. One record
-places the delay to about 0.07 T at RC x0.80 and hardly at all at large RC, so the window of
-three spreads is wide. `make model-level`, `make model-rc`, `make model-dc` and
+between the two fits, in units of the spread of single-record fits of the model. In scratch
+runs of `model/noise_fit.py` on the ideal loop (model), one record placed the delay to about
+0.07 T at RC x0.80 and to 0.10 T at x1.22. The sign-off above found spreads of 0.12 / 0.08 /
+0.15 T in the model's own records at tt / ss_cold / ff_hot, so the window of three spreads is
+wide. `make model-level`, `make model-rc`, `make model-dc` and
 `make model-phases` write the model's records in `runs/model/`.
 
 The second integrator's output also reaches the first virtual ground through the sum, the direct
 path and the DAC's switched node, as positive feedback worth 14 / 22 / 11 % of the resonator's
-current at tt / ss_cold / ff_hot. The block runs count it in g. With the integrators' finite DC
+current at tt / ss_cold / ff_hot (the block runs of `runs/model/params_*.txt`, transistors with
+the first integrator extracted). The block runs count it in g. With the integrators' finite DC
 gains of about 250 and 185, a tone at -70 dBFS does not reach the bitstream of the noiseless
 model at all, while one at -65 dBFS does (scratch runs of the model on the tt parameters). With
 noise the model's SNDR is -4.3 dB at -70 dBFS and 12.5 dB at -60 dBFS (`runs/model/level.txt`).
