@@ -195,6 +195,20 @@ First integrator at twice the current lost its start-up common mode
    bench then gives 26.0 / 21.8 / 29.7 uVrms (``runs/noise/attempts.txt``, the whole sign-off
    of commit 22a34d2, extracted layout).
 
+Layout
+------
+
+N+ Activ beyond 20 um of a substrate tie
+   The drawn first integrator broke the kit's latch-up rule LU.b at 19 places, which signoff's
+   drc did not show: the tops of the input pair's 30 um fingers lay up to 31.6 um from the taps
+   at their foot, and the middle of each 62 um wide output sink 35.4 um from the nearest tap. The
+   kit's deck grows the ties by 20 um and flags only N+ shapes that touch none of them, so each
+   finger passed there by its near end. Every tap of an NMOS row is now a ptap1 column as tall as
+   the row's tallest active, and the output row has a tie rail along its top. ``tools/latchup.py``,
+   which ``make test`` runs, checks the rule on every part of N+ Activ: it found the same 19
+   parts on the old drawing and finds none on the new, whose farthest N+ Activ lies 11.55 um
+   from a tie (scratch runs on both drawings).
+
 Measurement
 -----------
 

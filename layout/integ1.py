@@ -59,6 +59,18 @@ ROWS = [
 PMOS_ROWS = {2}
 SPLIT_RESISTORS = {"XRSP", "XRSN", "XRDP", "XRDN"}    # drawn as two series halves to keep the row low
 
+# SUBSTRATE TIES
+# The kit's latch-up rule LU.b puts every part of N+ Activ outside NWell within 20 um of a
+# substrate tie. Each tap in an NMOS row is drawn as tall as the row's tallest active, so the
+# 30 um fingers of the input pair have a tie column beside them along their whole length, within
+# 12 um of their farthest point. XMSP and XMSN are 62 um wide, so taps beside them alone would
+# leave their middle 35 um from a tie: the output row also gets a tie rail along its top, above
+# the gate bars, joined to every tap of the row. The rail lies under the Metal3 gate stubs of NB
+# and EN only, which are bias and enable nets; the input pair's virtual grounds get no rail.
+RAIL_ROWS = {0}
+RAIL_GAP = 0.4           # gate bar to the rail's active, clear of the bar's Metal1
+RAIL_HEIGHT = 0.78       # the kit's default ptap1 width
+
 # The CMFB's sense node and its output node each keep a free track on both sides. Neighbouring
 # tracks coupled them by 12 fF to each other and 13 fF to VDUM, which raised the common-mode
 # closed-loop peaking at ss_cold from 5 dB to 12 dB.
@@ -193,6 +205,8 @@ class Item:
         self.x0 = self.y0 = self.x1 = self.y1 = 0.0
         self.origin = (0.0, 0.0)
         self.mirrored = False
+        self.active_top = None   # top of a MOS device's Activ, local
+        self.tie = False         # a substrate tap
 
     def mirror(self):
         def flip(x):
@@ -242,10 +256,11 @@ def mos_item(kit, library, name, device, width, length, fingers, nets):
     item.up.append((gate, middle, contact_y + 0.08))
     (bx0, by0), (bx1, by1) = cell.bounding_box()
     item.x0, item.y0, item.x1, item.y1 = bx0, by0, bx1, top + 0.30
+    item.active_top = max(box[3] for box in layer_boxes(cell, ACTIV))
     return item
 
 
-def tap_item(kit, library, name, pmos):
+def tap_item(kit, library, name, pmos, height=0.78):
     item = Item(name)
     if pmos:
         cell = library_cell(library, "ntap")
@@ -258,9 +273,15 @@ def tap_item(kit, library, name, pmos):
         item.down.append(("VDD", 0.4, 0.1))
         item.x0, item.y0, item.x1, item.y1 = 0, 0, 0.8, 0.8
     else:
-        cell = kit.cell(library, "ptap", {}, "ptap1")
-        item.down.append(("VSS", 0.39, 0.09))
-        item.x0, item.y0, item.x1, item.y1 = -0.03, -0.03, 0.81, 0.81
+        # a column of the kit's ptap1, 0.78 um wide and as tall as the row's tallest active
+        height = max(snap(height), 0.78)
+        params = {} if height == 0.78 else {"w": 0.78e-6, "l": height * 1e-6}
+        cell = kit.cell(library, "ptap" if height == 0.78 else f"ptap_l{height:g}".replace(".", "p"),
+                        params, "ptap1")
+        # the PCell centres its contacts, so the Metal1's foot moves with the column's height
+        item.down.append(("VSS", 0.39, min(box[1] for box in layer_boxes(cell, METAL1))))
+        item.x0, item.y0, item.x1, item.y1 = -0.03, -0.03, 0.81, height + 0.03
+        item.tie = True
     item.cell = cell
     return item
 
@@ -340,7 +361,7 @@ def build_items(kit, library, devices):
         for position, name in enumerate(row):
             label = f"{name}_{row_index}_{position}"
             if name == "tap":
-                items.append(tap_item(kit, library, label, row_index in PMOS_ROWS))
+                items.append(label)      # drawn below, once the row's tallest active is known
                 continue
             if name == "dummy":
                 pair = devices["XM1"]
@@ -372,6 +393,10 @@ def build_items(kit, library, devices):
                 items.append(capacitor_item(kit, library, name, device, nodes[:2]))
             else:
                 raise SystemExit(f"{name}: no drawing for model {model}")
+        height = max((item.active_top for item in items
+                      if not isinstance(item, str) and item.active_top is not None), default=0.78)
+        items = [tap_item(kit, library, item, row_index in PMOS_ROWS, height)
+                 if isinstance(item, str) else item for item in items]
         for item in items[(len(items) + 1) // 2:]:
             item.mirror()
         rows.append(items)
@@ -411,6 +436,8 @@ def place(rows):
             item.origin = (snap(x - item.x0), snap(base))
             x += item.x1 - item.x0 + DEVICE_GAP
         y = base + max(item.y1 for item in row) + 0.6
+        if index in RAIL_ROWS:
+            y += RAIL_GAP + RAIL_HEIGHT + 0.03     # the rail and its pSD border
         if any(item.up_plates for item in row):
             y += 3.0
     tracks = {}
@@ -527,6 +554,30 @@ def draw(library, rows, tracks, ports):
     return top
 
 
+def tie_rails(kit, library, top, rows):
+    """A ptap1 rail above each row of RAIL_ROWS, from its first tap to its last, with a Metal1
+    bridge from every tap column of the row up to the rail's Metal1."""
+    for row_index in RAIL_ROWS:
+        row = rows[row_index]
+        taps = [item for item in row if item.tie]
+        if len(taps) < 2:
+            raise SystemExit(f"row {row_index}: a tie rail needs a tap at each end")
+        base = row[0].origin[1]
+        x0 = min(item.origin[0] for item in taps)
+        x1 = max(item.origin[0] for item in taps) + 0.78
+        y0 = snap(base + max(item.y1 for item in row) + RAIL_GAP)
+        if any(item.origin[0] + item.x0 < x0 or item.origin[0] + item.x1 > x1
+               for item in row if not item.tie):
+            raise SystemExit(f"row {row_index}: a device lies beyond the tie rail's taps")
+        width = snap(x1 - x0)
+        cell = kit.cell(library, f"ptap_w{width:g}".replace(".", "p"),
+                        {"w": width * 1e-6, "l": RAIL_HEIGHT * 1e-6}, "ptap1")
+        top.add(gdstk.Reference(cell, (x0, y0)))
+        for item in taps:
+            x = item.origin[0] + item.down[0][1]
+            rect(top, METAL1, x - 0.15, base + item.y1 - 0.3, x + 0.15, y0 + 0.4)
+
+
 def plot(top, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -569,6 +620,7 @@ def main():
     rows = build_items(kit, library, devices)
     tracks = place(rows)
     top = draw(library, rows, tracks, ports)
+    tie_rails(kit, library, top, rows)
     os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
     library.write_gds(args.gds)
     (x0, y0), (x1, y1) = top.bounding_box()
