@@ -67,9 +67,11 @@ SPLIT_RESISTORS = {"XRSP", "XRSN", "XRDP", "XRDN"}    # drawn as two series halv
 # leave their middle 35 um from a tie: the output row also gets a tie rail along its top, above
 # the gate bars, joined to every tap of the row. The rail lies under the Metal3 gate stubs of NB
 # and EN only, which are bias and enable nets; the input pair's virtual grounds get no rail.
+# The rail fits in the margin between the row and the channel above it, so no row moves for it.
 RAIL_ROWS = {0}
-RAIL_GAP = 0.4           # gate bar to the rail's active, clear of the bar's Metal1
+RAIL_GAP = 0.2           # gate bar to the rail's active; the Metal1s then lie 0.31 um apart
 RAIL_HEIGHT = 0.78       # the kit's default ptap1 width
+METAL1_SPACE = 0.18      # M1.b
 
 # The CMFB's sense node and its output node each keep a free track on both sides. Neighbouring
 # tracks coupled them by 12 fF to each other and 13 fF to VDUM, which raised the common-mode
@@ -436,8 +438,6 @@ def place(rows):
             item.origin = (snap(x - item.x0), snap(base))
             x += item.x1 - item.x0 + DEVICE_GAP
         y = base + max(item.y1 for item in row) + 0.6
-        if index in RAIL_ROWS:
-            y += RAIL_GAP + RAIL_HEIGHT + 0.03     # the rail and its pSD border
         if any(item.up_plates for item in row):
             y += 3.0
     tracks = {}
@@ -554,7 +554,7 @@ def draw(library, rows, tracks, ports):
     return top
 
 
-def tie_rails(kit, library, top, rows):
+def tie_rails(kit, library, top, rows, tracks):
     """A ptap1 rail above each row of RAIL_ROWS, from its first tap to its last, with a Metal1
     bridge from every tap column of the row up to the rail's Metal1."""
     for row_index in RAIL_ROWS:
@@ -572,6 +572,11 @@ def tie_rails(kit, library, top, rows):
         width = snap(x1 - x0)
         cell = kit.cell(library, f"ptap_w{width:g}".replace(".", "p"),
                         {"w": width * 1e-6, "l": RAIL_HEIGHT * 1e-6}, "ptap1")
+        # The lowest track of the channel above ends its Metal1 stubs in pads 0.145 um high.
+        rail_metal = y0 + max(box[3] for box in layer_boxes(cell, METAL1))
+        lowest = min(y for (channel, _), y in tracks.items() if channel == row_index + 1)
+        if rail_metal + METAL1_SPACE > lowest - 0.145:
+            raise SystemExit(f"row {row_index}: the tie rail reaches the tracks of the channel above")
         top.add(gdstk.Reference(cell, (x0, y0)))
         for item in taps:
             x = item.origin[0] + item.down[0][1]
@@ -620,7 +625,7 @@ def main():
     rows = build_items(kit, library, devices)
     tracks = place(rows)
     top = draw(library, rows, tracks, ports)
-    tie_rails(kit, library, top, rows)
+    tie_rails(kit, library, top, rows, tracks)
     os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
     library.write_gds(args.gds)
     (x0, y0), (x1, y1) = top.bounding_box()

@@ -176,21 +176,23 @@ noise the model's SNDR is -4.3 dB at -70 dBFS and 12.5 dB at -60 dBFS (`runs/mod
 `layout/integ1.py` draws `linsd_integ1` with gdstk and the kit's PCells (`make layout`, plot by
 `make layout-png`). It reads every device's size from `spice/linsd_integ1.spice`. The input pair
 is common-centroid with dummies, C1, Cc, Rin and Rc are drawn as symmetric pairs, and the right
-half of each row is mirrored. The cell measures 209.9 um x 178.2 um (37,397 um2). DRC is clean,
+half of each row is mirrored. The cell measures 209.9 um x 177.0 um (37,143 um2). DRC is clean,
 LVS matches and the differential loop margin on Magic's extracted netlist is at least
 52.5 degrees in the run of `signoff/integ1.toml` within the sign-off above.
 
 Each tap of an NMOS row is a column of the kit's ptap1 as tall as the row's tallest active, and
-the output row, where the middle of each 62 um wide sink, XMSP and XMSN, lay 35.4 um from the
-nearest tap, also has a tie rail along its top, joined to every tap of the row. The rail lies under
-the gate stubs of NB and EN alone; the input pair's virtual grounds get tie columns beside their
-dummies and no rail. `tools/latchup.py` holds the drawn cell to the kit's latch-up rule LU.b as
-the rule is written, every part of N+ Activ outside NWell within 20 um of a contacted substrate
-tie, and `make test` runs it: the farthest N+ Activ lies 11.55 um from a tie. The kit's KLayout
-deck, which signoff's drc runs, flags only an N+ shape that touches none of the grown ties, so a
-long finger with one end near a tie passes there. Against the cell drawn without columns or
-rail, the ties add 2.5 fF to VSS and at most 0.75 fF to any other named net of Magic's
-extraction (EN; 0.33 fF on NB and 0.32 fF on AN), in scratch extractions of both layouts.
+the output row, where the middle of each 62 um wide sink, XMSP and XMSN, would lie 35 um from
+the nearest tap, also has a tie rail along its top, joined to every tap of the row. The rail
+sits in the margin between the row's gate bars and the channel above, so no row moves for it,
+and it lies under the gate stubs of NB and EN alone; the input pair's virtual grounds get tie
+columns beside their dummies and no rail. `tools/latchup.py` holds the drawn cell to the kit's
+latch-up rule LU.b as the rule is written, every part of N+ Activ outside NWell within 20 um of
+a contacted substrate tie, and `make test` runs it: the farthest N+ Activ lies 11.55 um from a
+tie. The kit's KLayout deck, which signoff's drc runs, flags only an N+ shape that touches none
+of the grown ties, so a long finger with one end near a tie passes there. Against the cell
+drawn without columns or rail, the ties add 2.58 fF to VSS, 1.05 fF to EN and 0.80 fF to AN,
+whose channel track runs above the rail, and at most 0.13 fF to any other named net of Magic's
+extraction (scratch extractions of both layouts).
 
 `make all` also builds the project's own extraction of the cell,
 `build/extracted/linsd_integ1.merged.spice`, with `tools/merge_extracted.py`. Magic writes one
