@@ -46,7 +46,10 @@ cdvalid dvalid 0 20f
 .save v(vdd) v(vcm) v(clk) v(en) v(dvalid) v(xdut.integ_reset)
 + v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
 + i(vvrefp) i(vvrefn) i(vvcm) i(vvinp) i(vvinn)
-.tran 1n {ten+(count+16)*period}
+* The sequencer releases the integrators within two cycles after the count, the common mode is
+* read 100 ns after that, and the run ends one period later: the bench simulates no further
+* conversion than it reads.
+.tran 1n {ten+(count+2)*period+100n+period}
 .csparam alive_vdd = {vdd}
 
 .control
@@ -88,6 +91,11 @@ meas tran cm1_reset find cm1 at=$&before
 meas tran cm2_reset find cm2 at=$&before
 meas tran cm1_after find cm1 at=$&after
 meas tran cm2_after find cm2 at=$&after
+let run_end = time[length(time) - 1]
+if after gt run_end
+  echo "Error: the release came too late to read the common mode 100 ns after it within the run"
+  quit 1
+end
 let startup_cm_mv = 1e3
 if release gt enabled
   let startup_cm_mv = abs(cm1_reset - vref)*1e3

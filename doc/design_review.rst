@@ -407,7 +407,9 @@ listed here.
        x0.875, model 0.55 T and x0.80) and 1.35 at ff_hot (record 0.72 T and x1.35, model 0.54 T
        and x1.225). The row is met at every corner but close to its window at tt and ss_cold,
        where the record's fit falls on either side of the model's, so one record does not show a
-       bias of the model's delay.
+       bias of the model's delay. The whole sign-off of commit 1f65c1f, with the first
+       integrator's substrate ties, read 2.78 / 2.15 / 1.24, and a first drawing of the ties read
+       3.30 at tt and 3.29 at ss_cold, a miss (``runs/model_fit/README.txt``, extracted layout).
      - own row ``model_fit`` at every corner; ``tests/test_noise_fit.py``
    * - 38
      - ``model_agreement`` cannot be folded into the DC bench, since the locked row names its own

@@ -492,6 +492,17 @@ Too-small timestep at a slow decision at ss_cold
    well before the flip-flop samples it at the falling edge, so the design is not at fault. Not
    fixed: a smaller largest step or trtol 1 would cost CPU time that CI does not have.
 
+Too-small timestep after the start-up bench's last reading
+   In the whole sign-off of commit 1f65c1f, with the first integrator's substrate ties, the
+   start-up bench at ss_cold stopped at 1.603 us on a timestep of 1.25e-21 s, 1.6 ns after a
+   rising clock edge, the latch's knife edge of the notes above. Its last reading, the common
+   mode 100 ns after release, lies at 1.569 us, and the run went on to 1.7 us for nothing. The
+   run now ends one period after that reading, and the deck quits with an error if the release
+   comes too late for it. The bench's step bound is the 1 ns of its ``.tran`` line, so the time
+   points up to the end are the same: ``signoff sim`` at ss_cold printed the values of the
+   stopped run, 13.41 mV and 27.12 uA. The conversion after release can still draw such a stop
+   before the reading with another netlist.
+
 Sign-off too slow on the extracted first integrator
    With the first integrator's layout key set in ``signoff/linsd.toml``, every bench ran on its
    extracted netlist and cost about 1.5 times as much: in the sign-off of commit 7c62d8a the DC

@@ -19,10 +19,14 @@ BIAS (IBIAS) feeds INTEG1, INTEG2 and QUANT     SEQ (CLK, EN, RSTCNT) -> bias_en
 
 ## Results
 
-The figures below come from the whole sign-off of commit b80f447 (`.ci/run` on a clean clone;
-the first integrator extracted in every bench, the other blocks schematic), except the power at
-ss_cold and ff_hot, which the sign-off states at tt only and which the same run's sine benches
-printed. signoff labels the rows of this configuration "schematic", because every block but the
+The figures below come from the whole sign-off of commit 1f65c1f (`.ci/run` on a clean clone;
+the first integrator extracted, with its substrate ties, in every bench, the other blocks
+schematic), except the power at ss_cold and ff_hot, which the sign-off states at tt only and
+which the same run's sine benches printed, and the start-up rows at ss_cold. There that run's
+start-up bench stopped on a too-small timestep 34 ns after the last point it reads, and the
+figures are of `signoff sim signoff/linsd.toml startup --corner ss_cold` on the next commit,
+whose bench ends one period after that point (`doc/failures.rst`, "Too-small timestep after
+the start-up bench's last reading"); it printed the same values as the stopped run. signoff labels the rows of this configuration "schematic", because every block but the
 first integrator is simulated from its netlist. The `sndr` rows come from the loop model with
 parameters from block runs at each corner. Rows marked open stand in `signoff/pending` with their
 reasons.
@@ -32,8 +36,8 @@ reasons.
 | sndr: SNDR at -6 dBFS on the loop model, with the .noise estimate | at least 66 dB | 70.57 / 70.32 / 66.62 dB | met |
 | sndr_stretch | at least 69 dB | 70.57 / 70.32 / 66.62 dB | missed at ff_hot (stretch, gates nothing) |
 | model_agreement: DC mean, model against transistors | at most 0.5 %FS | 0.012 / 0.042 / 0.006 %FS | met |
-| model_fit (own): fitted delay and RC scale, model against the transistor record | at most 3 spreads | 2.78 / 2.98 / 1.35 | met |
-| function_typical, function: SNDR on transistors, no device noise | at least 66 dB | 69.68 / 74.82 / 66.83 dB | met |
+| model_fit (own): fitted delay and RC scale, model against the transistor record | at most 3 spreads | 2.78 / 2.15 / 1.24 | met |
+| function_typical, function: SNDR on transistors, no device noise | at least 66 dB | 69.68 / 73.93 / 67.96 dB | met |
 | dc_mean, DC-mean error at +-half scale | at most 1.5 %FS | 0.14 / 0.02 / 0.25 %FS | met |
 | dc_mean_mismatch, five seeds at tt | at most 1.5 %FS | 0.06 to 0.25 %FS | met |
 | wake_up, EN to DVALID at the default count of 16 | at most 2.0 us (stretch 1.0 us) | 0.31 / 0.31 / 0.31 us | met |
@@ -69,7 +73,11 @@ mode of its outputs sits 35 mV above VCM in reset and after release, the loop's 
 
 The transistor SNDR comes from one 2,048-bit record with no device noise, and moves by several dB
 with any change of the netlist: the DAC's well switch took the records from 73.9 / 79.0 / 68.9 dB
-(commit 22a34d2) to 69.7 / 74.8 / 66.8 dB. Over 32 start phases the model's noiseless 2,048-bit
+(commit 22a34d2) to 69.7 / 74.8 / 66.8 dB (commit b80f447), and the first integrator's substrate
+ties, which add at most 1.05 fF to any signal net, to 69.7 / 73.9 / 68.0 dB (commit 1f65c1f).
+The own row `model_fit` moves with the record too: a first drawing of the ties, which moved the
+rows above the output row, read 3.30 at tt and 3.29 at ss_cold against the window of 3
+(`runs/model_fit/README.txt`). Over 32 start phases the model's noiseless 2,048-bit
 figure spans 69.4 to 76.9 dB at tt, 68.2 to 77.6 dB at ss_cold and 64.5 to 74.1 dB at ff_hot
 (`runs/model/phases.txt`), so the `function` rows show that the circuit converts and the
 model's `sndr` row, over four tones of 2^16 bits with noise, judges the figure. At ff_hot it
@@ -287,7 +295,8 @@ The times are those of each run's folder, from its netlist to its last file:
 | startup, each corner | 1 us ramp and the first wake-up, 1.7 us | 4 to 5 min at nice 15 |
 | noise, each corner | centring search and a 4,991-point linear sweep | 2 to 3 min at nice 15 |
 
-The whole `.ci/run` took 80 minutes (exit 0). The test suite takes about 3 minutes of it and
+The whole `.ci/run` took 80 minutes (exit 0). With the first integrator's substrate ties the whole
+`.ci/run` of commit be2db30 took 72.6 minutes and that of commit 1f65c1f 76.7 minutes. The test suite takes about 3 minutes of it and
 the sine records the rest, since every other run ended before them. In single-bench runs on this
 machine, with two to four other runs beside them, the sine records took 65 to 70 minutes and a
 `model_agreement` run 10 minutes (`signoff sim`, commit ed44e96 with this change's model and
