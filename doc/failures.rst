@@ -209,6 +209,27 @@ N+ Activ beyond 20 um of a substrate tie
    parts on the old drawing and finds none on the new, whose farthest N+ Activ lies 11.55 um
    from a tie (scratch runs on both drawings).
 
+Tie column's feed stub short of its Metal1
+   The first drawing of the tall tie columns failed M1.b at the foot of four of them (signoff's
+   drc, scratch run). Each tap's VSS stub from the channel ended 0.05 um above the foot of the
+   short ptap1's Metal1. A taller ptap1 centres its contacts and starts its Metal1 0.08 um higher,
+   so stub and column stood 0.03 um apart. The stub now ends at the foot of the
+   Metal1 that the PCell draws, read from the cell.
+
+Model fit missed on the first drawing of the ties
+   The first drawing of the ties moved every row above the output row up by 1.21 um. Its whole
+   sign-off (commit be2db30, extracted first integrator) missed the own row ``model_fit`` at tt
+   (3.30) and ss_cold (3.29), against 2.78 and 2.98 before the ties, with every other row met.
+   The change added at most 0.75 fF to any signal net and moved the record's fit by one or two
+   steps of the fit's grid. The cause is the model: at tt the transistor record lies beyond
+   every one of 64 further model records judged the same way (``runs/model_fit/README.txt``,
+   model, scratch scripts). The rail now sits in the margin below the output row's channel, so
+   no row moves, and that drawing's tt record is the one from before the ties: 2.78 / 2.15 /
+   1.24 (commits 1f65c1f and c647b67). That is no repair of the model. The single-parameter moves
+   that reach the tt record are larger than the block runs' errors, and a crude stand-in for a
+   closer integrator model moved tt further away, so the model stays as it is, and another change of the netlist
+   can miss the row again.
+
 Measurement
 -----------
 

@@ -19,14 +19,13 @@ BIAS (IBIAS) feeds INTEG1, INTEG2 and QUANT     SEQ (CLK, EN, RSTCNT) -> bias_en
 
 ## Results
 
-The figures below come from the whole sign-off of commit 1f65c1f (`.ci/run` on a clean clone;
+The figures below come from the whole sign-off of commit c647b67 (`.ci/run` on a clean clone;
 the first integrator extracted, with its substrate ties, in every bench, the other blocks
 schematic), except the power at ss_cold and ff_hot, which the sign-off states at tt only and
-which the same run's sine benches printed, and the start-up rows at ss_cold. There that run's
-start-up bench stopped on a too-small timestep 34 ns after the last point it reads, and the
-figures are of `signoff sim signoff/linsd.toml startup --corner ss_cold` on the next commit,
-whose bench ends one period after that point (`doc/failures.rst`, "Too-small timestep after
-the start-up bench's last reading"); it printed the same values as the stopped run. signoff labels the rows of this configuration "schematic", because every block but the
+which the same run's sine benches printed. The whole sign-off of commit 1f65c1f, the same
+circuit, gave the same figures, but for the start-up rows at ss_cold, whose run stopped after
+its last reading (`doc/failures.rst`, "Too-small timestep after the start-up bench's last
+reading"). signoff labels the rows of this configuration "schematic", because every block but the
 first integrator is simulated from its netlist. The `sndr` rows come from the loop model with
 parameters from block runs at each corner. Rows marked open stand in `signoff/pending` with their
 reasons.
@@ -74,7 +73,8 @@ mode of its outputs sits 35 mV above VCM in reset and after release, the loop's 
 The transistor SNDR comes from one 2,048-bit record with no device noise, and moves by several dB
 with any change of the netlist: the DAC's well switch took the records from 73.9 / 79.0 / 68.9 dB
 (commit 22a34d2) to 69.7 / 74.8 / 66.8 dB (commit b80f447), and the first integrator's substrate
-ties, which add at most 1.05 fF to any signal net, to 69.7 / 73.9 / 68.0 dB (commit 1f65c1f).
+ties, which add at most 1.05 fF to any signal net, to 69.7 / 73.9 / 68.0 dB (commits 1f65c1f
+and c647b67, extracted first integrator).
 The own row `model_fit` moves with the record too: a first drawing of the ties, which moved the
 rows above the output row, read 3.30 at tt and 3.29 at ss_cold against the window of 3
 (`runs/model_fit/README.txt`). Over 32 start phases the model's noiseless 2,048-bit
@@ -196,7 +196,7 @@ and it lies under the gate stubs of NB and EN alone; the input pair's virtual gr
 columns beside their dummies and no rail. `tools/latchup.py` holds the drawn cell to the kit's
 latch-up rule LU.b as the rule is written, every part of N+ Activ outside NWell within 20 um of
 a contacted substrate tie, and `make test` runs it: the farthest N+ Activ lies 11.55 um from a
-tie. The kit's KLayout deck, which signoff's drc runs, flags only an N+ shape that touches none
+tie (its run on the layout of commit c647b67 in that commit's `.ci/run`). The kit's KLayout deck, which signoff's drc runs, flags only an N+ shape that touches none
 of the grown ties, so a long finger with one end near a tie passes there. Against the cell
 drawn without columns or rail, the ties add 2.58 fF to VSS, 1.05 fF to EN and 0.80 fF to AN,
 whose channel track runs above the rail, and at most 0.13 fF to any other named net of Magic's
@@ -292,11 +292,12 @@ The times are those of each run's folder, from its netlist to its last file:
 | model_agreement, each corner | two one-wake-up runs of 4.5 us side by side, and the model's block runs | 34 to 35 min at nice 15 |
 | model, each corner | block runs with the noise bench, then the model's four tones | 4 to 6 min at nice 15 |
 | powerdown, ff_hot | 0.5 us of conversion and 10 ms of sleep with the references up, then with them grounded, 1.5 us with CLK running | 34 min at nice 15 |
-| startup, each corner | 1 us ramp and the first wake-up, 1.7 us | 4 to 5 min at nice 15 |
+| startup, each corner | 1 us ramp and the first wake-up, 1.7 us (1.6 us since commit c647b67) | 4 to 5 min at nice 15 |
 | noise, each corner | centring search and a 4,991-point linear sweep | 2 to 3 min at nice 15 |
 
-The whole `.ci/run` took 80 minutes (exit 0). With the first integrator's substrate ties the whole
-`.ci/run` of commit be2db30 took 72.6 minutes and that of commit 1f65c1f 76.7 minutes. The test suite takes about 3 minutes of it and
+The whole `.ci/run` took 80 minutes (exit 0). With the first integrator's substrate ties, the
+whole `.ci/run` of commits be2db30, 1f65c1f and c647b67 took 72.6, 76.7 and 67.4 minutes. The
+test suite takes about 3 minutes of it and
 the sine records the rest, since every other run ended before them. In single-bench runs on this
 machine, with two to four other runs beside them, the sine records took 65 to 70 minutes and a
 `model_agreement` run 10 minutes (`signoff sim`, commit ed44e96 with this change's model and
